@@ -1,0 +1,23 @@
+ccsense stability, peaking from the y source to x and out
+.include spice/ccsense.spice
+
+vsupply vsupply_src 0 {vdd}
+rsupply vsupply_src vdd 0.5
+ven en_src 0 {vdd}
+ren en_src en 1k
+iref 0 iref 10u
+vysrc ysrc 0 dc {vy} ac 1
+rysrc ysrc y 1k
+cload out 0 1p
+xdut vdd 0 en iref y out ccsense
+
+.control
+save v(out) v(xdut.x)
+ac dec 40 10k 2g
+let hout = mag(v(out))
+let hx = mag(v(xdut.x))
+set wr_singlescale
+set wr_vecnames
+wrdata stability.dat hout hx
+.endc
+.end

@@ -1,0 +1,355 @@
+"""Figures of the ccsense testbenches, computed from the data that each deck writes.
+
+Each bench writes one table with wrdata (single scale, vector names on the first
+line) into its run folder. ``python3 -m ccsense.measure BENCH`` reads that table
+from $SIGNOFF_DIR and prints the bench's figures as ``name = value`` lines.
+Anything missing, garbled or out of range raises MeasureError and exits non-zero.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, names):
+    """Columns of a wrdata table, by vector name, checked against ``names``."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such table")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data rows")
+
+    header = [name.lower() for name in lines[0]]
+    missing = [name for name in names if name.lower() not in header]
+    if missing:
+        raise MeasureError(f"{path}: missing columns {missing}, header {header}")
+
+    try:
+        rows = np.array([[float(value) for value in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed row ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(header):
+        raise MeasureError(f"{path}: rows do not match the header")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: non-finite value")
+    return {name: rows[:, header.index(name.lower())] for name in names}
+
+
+def interpolate_at(x, y, target):
+    """y where the monotonic-in-segment curve x first reaches target."""
+    for index in range(len(x) - 1):
+        low, high = x[index], x[index + 1]
+        if (low - target) * (high - target) <= 0 and low != high:
+            share = (target - low) / (high - low)
+            return y[index] + share * (y[index + 1] - y[index])
+    raise MeasureError(f"curve never reaches {target:g}")
+
+
+# transfer
+
+def worst_over_range(ix, values, low, high, name):
+    """Worst |value| over iX from low to high, with the values at both ends interpolated.
+
+    The points must reach both ends of the range, or the figure would judge only part of it.
+    """
+    ix = np.asarray(ix, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(ix) != len(values) or len(ix) < 2:
+        raise MeasureError(f"{name}: sweep too short")
+    if ix.min() > low:
+        raise MeasureError(f"{name}: iX never falls to {low * 1e6:g} uA (least {ix.min() * 1e6:.3g} uA)")
+    if ix.max() < high:
+        raise MeasureError(f"{name}: iX never reaches {high * 1e6:g} uA (most {ix.max() * 1e6:.3g} uA)")
+    at_low = interpolate_at(ix, values, low)
+    at_high = interpolate_at(ix, values, high)
+    inside = (ix >= low) & (ix <= high)
+    worst = float(np.max(np.abs(np.concatenate([values[inside], [at_low, at_high]]))))
+    return worst, at_low, at_high
+
+
+def transfer_errors(ix, iz, low=5e-6, high=50e-6):
+    """Worst |iZ/iX - 1| in % over iX from low to high, and the signed errors at both ends."""
+    ix = np.asarray(ix, dtype=float)
+    iz = np.asarray(iz, dtype=float)
+    if len(ix) != len(iz):
+        raise MeasureError("transfer: columns of unequal length")
+    error = 100 * (iz / np.where(ix == 0, np.nan, ix) - 1)
+    return worst_over_range(ix, error, low, high, "transfer")
+
+
+# frequency response
+
+def f3db(freq, mag):
+    """First frequency where mag falls 3 dB below its value at the lowest frequency."""
+    freq = np.asarray(freq, dtype=float)
+    mag = np.asarray(mag, dtype=float)
+    if len(freq) < 2 or mag[0] <= 0:
+        raise MeasureError("f3db: no usable response")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("f3db: frequencies not ascending")
+    level = mag[0] / math.sqrt(2)
+    below = np.nonzero(mag < level)[0]
+    if len(below) == 0:
+        raise MeasureError(f"f3db: response stays within 3 dB up to {freq[-1]:g} Hz")
+    index = below[0]
+    low_f, high_f = math.log(freq[index - 1]), math.log(freq[index])
+    low_m, high_m = math.log(mag[index - 1]), math.log(mag[index])
+    share = (math.log(level) - low_m) / (high_m - low_m)
+    return math.exp(low_f + share * (high_f - low_f))
+
+
+def peaking_db(mag):
+    """Rise of the response above its low-frequency value, in dB (0 when it never rises)."""
+    mag = np.asarray(mag, dtype=float)
+    if len(mag) < 2 or mag[0] <= 0:
+        raise MeasureError("peaking: no usable response")
+    return max(0.0, 20 * math.log10(mag.max() / mag[0]))
+
+
+# transients
+
+def rising_edges(t, v, threshold):
+    """Times of every upward crossing of threshold."""
+    edges = []
+    for index in range(1, len(t)):
+        if v[index - 1] < threshold <= v[index]:
+            share = (threshold - v[index - 1]) / (v[index] - v[index - 1])
+            edges.append(t[index - 1] + share * (t[index] - t[index - 1]))
+    return edges
+
+
+def settle_time(t, y, start, tolerance=0.01, tail=0.1):
+    """Time from start until y stays within tolerance of its final value.
+
+    The final value is the mean of the last ``tail`` share of the record, which must
+    itself lie inside the band, so a record that ends still moving fails.
+    """
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if start >= t[-1]:
+        raise MeasureError("settle: start lies past the record")
+    last = t >= t[-1] - tail * (t[-1] - start)
+    final = float(np.mean(y[last]))
+    if final == 0:
+        raise MeasureError("settle: final value is zero")
+    outside = np.abs(y - final) > tolerance * abs(final)
+    if np.any(outside[last]):
+        raise MeasureError("settle: still moving at the end of the record")
+    after = t >= start
+    outside_after = np.nonzero(outside & after)[0]
+    if len(outside_after) == 0:
+        return 0.0
+    return float(t[outside_after[-1] + 1] - start)
+
+
+def window_mean(t, y, begin, end):
+    """Time average of y over [begin, end]."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if not (t[0] <= begin < end <= t[-1]):
+        raise MeasureError(f"window {begin:g} to {end:g} lies outside the record")
+    inside = (t >= begin) & (t <= end)
+    if inside.sum() < 2:
+        raise MeasureError("window holds fewer than two points")
+    return float(np.trapezoid(y[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def value_at(t, y, when):
+    t = np.asarray(t, dtype=float)
+    if not (t[0] <= when <= t[-1]):
+        raise MeasureError(f"time {when:g} lies outside the record")
+    return float(np.interp(when, t, y))
+
+
+# function
+
+def function_checks(plateaus, offset_limit=10e-3, transfer_limit=0.02, gain_limit=0.05):
+    """Misses of the whole macro over a staircase on Y.
+
+    ``plateaus`` holds one dict per checked plateau (Y from 0.05 to 0.5 V), in time
+    order, with vy, vx, ix, iz, vz and out read at the plateau's end. A plateau
+    misses on offset when |Vx - Vy| exceeds offset_limit, on transfer when
+    |iZ/iX - 1| exceeds transfer_limit, and between two plateaus on direction when
+    OUT does not move the way Y moved, and on gain when the OUT step differs from
+    the Z step by more than gain_limit.
+    """
+    if len(plateaus) < 2:
+        raise MeasureError("function: fewer than two plateaus to check")
+    misses = 0
+    worst = {"offset_mv": 0.0, "transfer_pct": 0.0, "gain_pct": 0.0}
+
+    for plateau in plateaus:
+        offset = plateau["vx"] - plateau["vy"]
+        if abs(offset) > offset_limit:
+            misses += 1
+        worst["offset_mv"] = max(worst["offset_mv"], abs(offset) * 1e3)
+        if plateau["ix"] <= 0:
+            transfer = math.inf
+        else:
+            transfer = abs(plateau["iz"] / plateau["ix"] - 1)
+        if transfer > transfer_limit:
+            misses += 1
+        worst["transfer_pct"] = max(worst["transfer_pct"], transfer * 100)
+
+    for before, after in zip(plateaus, plateaus[1:]):
+        step_y = after["vy"] - before["vy"]
+        step_out = after["out"] - before["out"]
+        step_z = after["vz"] - before["vz"]
+        if step_y == 0:
+            continue
+        if step_out * step_y <= 0:
+            misses += 1
+        if step_z == 0:
+            gain = math.inf
+        else:
+            gain = abs(step_out / step_z - 1)
+        if gain > gain_limit:
+            misses += 1
+        worst["gain_pct"] = max(worst["gain_pct"], gain * 100)
+    return misses, worst
+
+
+# bench readers
+
+def _env_path(name):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return os.path.join(folder, name)
+
+
+def bench_transfer(path):
+    data = read_table(path, ["vy", "ix", "iz", "iy"])
+    error, at_low, at_high = transfer_errors(data["ix"], data["iz"])
+    inside = (data["ix"] >= 5e-6) & (data["ix"] <= 50e-6)
+    return {
+        "error_pct": error,
+        "err5_pct": at_low,
+        "err50_pct": at_high,
+        "iy_max_ua": float(np.max(np.abs(data["iy"][inside]))) * 1e6,
+    }
+
+
+def bench_bandwidth(path):
+    data = read_table(path, ["frequency", "hout", "hz"])
+    return {
+        "f3db_mhz": f3db(data["frequency"], data["hout"]) / 1e6,
+        "f3db_z_mhz": f3db(data["frequency"], data["hz"]) / 1e6,
+        "gain_lf": float(data["hout"][0]),
+    }
+
+
+def bench_stability(path):
+    data = read_table(path, ["frequency", "hout", "hx"])
+    out = peaking_db(data["hout"])
+    x = peaking_db(data["hx"])
+    return {"peaking_db": max(out, x), "peaking_out_db": out, "peaking_x_db": x}
+
+
+def bench_wakeup(path, edge_index=0):
+    data = read_table(path, ["time", "en", "iz", "vdd"])
+    threshold = 0.5 * float(np.max(data["vdd"]))
+    edges = rising_edges(data["time"], data["en"], threshold)
+    if len(edges) <= edge_index:
+        raise MeasureError(f"wakeup: {len(edges)} enable edges, wanted edge {edge_index + 1}")
+    start = edges[edge_index]
+    return {"settle_ns": settle_time(data["time"], data["iz"], start) * 1e9}
+
+
+def bench_supply(path, scale, name):
+    data = read_table(path, ["time", "idd", "iy"])
+    end = data["time"][-1]
+    begin = end * 0.8
+    idd = window_mean(data["time"], data["idd"], begin, end)
+    iy = window_mean(data["time"], data["iy"], begin, end)
+    return {name: abs(idd) * scale, "iy_ua": iy * 1e6}
+
+
+def plateau_ends(t, source, least=50e-9):
+    """Level and end time of each flat stretch of the staircase source."""
+    t = np.asarray(t, dtype=float)
+    source = np.asarray(source, dtype=float)
+    flat = np.abs(np.diff(source)) < 1e-6
+    plateaus = []
+    first = None
+    for segment, is_flat in enumerate(np.append(flat, False)):
+        if is_flat and first is None:
+            first = segment
+        elif not is_flat and first is not None:
+            if t[segment] - t[first] >= least:
+                plateaus.append((float(source[segment]), float(t[segment])))
+            first = None
+    return plateaus
+
+
+def bench_function(path):
+    columns = ["time", "vsrc", "vy", "vx", "ix", "iz", "vz", "out"]
+    data = read_table(path, columns)
+    stairs = plateau_ends(data["time"], data["vsrc"])
+    if len(stairs) < 4:
+        raise MeasureError(f"function: {len(stairs)} plateaus found in the staircase")
+
+    checked = []
+    figures = {}
+    for number, (level, end) in enumerate(stairs):
+        sample = {key: value_at(data["time"], data[key], end) for key in columns[2:]}
+        figures[f"out_{number}_v"] = sample["out"]
+        if 0.05 - 1e-6 <= level <= 0.5 + 1e-6:
+            checked.append(sample)
+
+    misses, worst = function_checks(checked)
+    result = {"misses": misses, "plateaus": len(checked)}
+    result.update({f"worst_{key}": value for key, value in worst.items()})
+    result.update(figures)
+    return result
+
+
+def bench_xres(path):
+    data = read_table(path, ["ix", "rx", "rx_hf"])
+    low_frequency = worst_over_range(data["ix"], data["rx"], 5e-6, 50e-6, "xres")[0]
+    high_frequency = worst_over_range(data["ix"], data["rx_hf"], 5e-6, 50e-6, "xres")[0]
+    return {"rx_ohm": low_frequency, "rx_20mhz_ohm": high_frequency}
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise MeasureError("usage: python3 -m ccsense.measure BENCH")
+    bench = argv[1]
+    path = _env_path(f"{bench}.dat")
+    if bench in ("transfer", "transfer_mismatch"):
+        figures = bench_transfer(path)
+    elif bench == "bandwidth":
+        figures = bench_bandwidth(path)
+    elif bench == "stability":
+        figures = bench_stability(path)
+    elif bench == "wakeup":
+        figures = bench_wakeup(path)
+    elif bench == "wakeup_rearm":
+        figures = bench_wakeup(path, edge_index=1)
+    elif bench == "powerdown":
+        figures = bench_supply(path, 1e6, "idd_ua")
+    elif bench == "active":
+        figures = bench_supply(path, 1e3, "idd_ma")
+    elif bench == "function":
+        figures = bench_function(path)
+    elif bench == "xres":
+        figures = bench_xres(path)
+    else:
+        raise MeasureError(f"unknown bench {bench}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except MeasureError as error:
+        print(f"measure error: {error}", file=sys.stderr)
+        sys.exit(1)

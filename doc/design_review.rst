@@ -1,0 +1,141 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it
+and were given only the requirements and the plan. Each finding below comes
+with the case that fails, and the plan was changed to fix it. No requirement
+was eased. A second review of the plan added the cases R1 to R4.
+
+The last column names the row or bench that covers each finding. Rows run in
+``signoff run signoff/ccsense.toml`` on every landing, at every corner unless
+the row names fewer. Runs marked as corner work are not yet made and stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - serious
+     - Offset at 5 uA against the D2 pole. With pfet_01v8_lvt matching of
+       10.9 mV um, an offset of 0.8 mV needs 150 to 450 um2 per PMOS, which
+       puts 2 to 4.5 pF on D2 and the D2 pole at 7 to 24 MHz. Held to 0.5 pF,
+       the offset is 10.6 to 14 mV.
+     - Offset and D2 pole sized together: PMOS units near 64 um2, MP5 at 1:4,
+       a 1:16 sense copy, about 1.1 pF on D2, buffer at 100 uA. Budgets are
+       7.6 mV and 26 MHz at ss_hot.
+     - ``offset`` row, 50 mismatch samples at vy 0.05 and 0.5 V at tt.
+       ``bandwidth`` row at every corner. The mismatch run of the offset
+       bench at ss_hot and ff_hot is corner work.
+   * - DR2
+     - serious
+     - The positive loop (T0 of 0.14 to 0.28 at vy 0.3 V) lowers the mirror
+       pole by 1 - T0 and makes the X impedance inductive. The model would
+       read 8 to 13% high against the 10% row.
+     - 1 - T0 is in the pole budget. The model carries the inductive X
+       branch (Chapter 5, CMOS Current Conveyor, section 5.5).
+     - ``bandwidth`` row at every corner, ``xres`` bench (stretch row) with
+       the X impedance at 1 kHz and 20 MHz. The ``model_bandwidth`` row
+       waits for the model.
+   * - DR3
+     - serious
+     - G headroom left out MN1's body effect. At ss_cold, 1.7 V, Rx low and
+       60 uA, G reaches about 1.38 V and leaves 0.31 to 0.33 V for MP4. MN1
+       then carries less than iX and Vx - Vy goes negative.
+     - MN1 and MN2 sit in an isolated p-well, so neither has body effect.
+     - ``function`` row at every corner, ``offset`` row (nominal at every
+       corner, vy 0.5 V included). The crossing at ss, -40 C and res low is
+       corner work.
+   * - DR4
+     - serious
+     - A fixed cascode bias cannot keep the Z cascode saturated from 4 uA at
+       ff_hot to 60 uA at ss_cold. The drains of MP3 and MP6 then differ by
+       up to 0.35 V, a transfer error of 1 to 2.5%.
+     - The Z cascode bias tracks the core current, with a floor from the
+       reference for start-up.
+     - ``transfer`` row at every corner, from 5 to 50 uA, so ff_hot at 5 uA
+       and ss_cold at 50 uA are both judged.
+   * - DR5
+     - serious
+     - With Rx at 12.1 kohm (ss_hot), 50 uA needs 0.61 V on X, so a sweep
+       that ends at 0.6 V misses the top of the range.
+     - The sweep runs to 0.7 V, and the transfer measurement fails when the
+       sweep does not reach 5 or 50 uA.
+     - ``transfer`` row, and the measurement tests of a sweep that stops
+       short of either end.
+   * - DR6
+     - moderate
+     - Wake-up at ss_cold with vy 0.3 V. A 5 uA kick alone takes about
+       220 ns to lift G and D2 and settle.
+     - A one-shot of at least 20 uA for about 40 ns on the enable edge, apart
+       from the small kick.
+     - ``wakeup`` row at every corner.
+   * - DR7
+     - moderate
+     - Y compensation at vy 0.05 V. MN8 at 50 mV of drain voltage sinks only
+       77 to 92% of iX, so 0.4 to 1.4 uA flows into the 1 kohm source.
+     - A scaled replica of MN1 holds MN7's drain at Vy, so MN7 and MN8 see
+       the same drain voltage.
+     - ``transfer`` bench prints the worst Y pin current from 5 to 50 uA,
+       ``xres`` stretch row, ``function`` row.
+   * - DR8
+     - moderate
+     - OUT spans 0.35 to 1.1 V over the corners, and the level shift drifts
+       by about 0.55 V, more than the 0.225 V signal span.
+     - The port table is corrected, and the datasheet states the level shift
+       as a requirement on the comparator's reference.
+     - ``function`` bench prints OUT at each plateau. The datasheet table
+       waits for the corner runs.
+   * - DR9
+     - moderate
+     - Y at 0 to 15 mV. The small kick and the D2 mirror form a loop that no
+       bench covered.
+     - A proportional kick of low gain. The stability row includes vy 0.01 V
+       and the staircase starts and ends at 0 V.
+     - ``stability`` row at vy 0.01, 0.05 and 0.5 V at every corner,
+       ``function`` row.
+   * - R1
+     - serious
+     - Power-down with Y at 0.5 V at ff_hot. G is clamped to VSS, and with
+       MN1's p-well tied to Y its well-to-drain junction is forward biased by
+       0.5 V. That junction is the base-emitter of an npn whose collector is
+       the deep n-well at VDD, which no MOS model shows.
+     - MN1 and MN2 share one p-well tied to X. X equals Y when active and is
+       0 V in power-down, so no junction is forward biased. The p-well to
+       deep n-well junction is modelled with the kit's diode.
+     - ``powerdown`` row at ff_hot, whose bench also prints the Y pin
+       current.
+   * - R2
+     - serious
+     - MP3 and MP6 mismatch. At the gm/I that the D2 pole needs, the Z
+       mirror alone gives a transfer sigma of about 2% at 25 uA and 3 to 4%
+       at 5 uA, and both transfer rows run without mismatch.
+     - Mirror area, overdrive and the D2 pole are budgeted together against
+       2%. Where that is out of reach, the row stays listed as unmet.
+     - Project rows ``transfer_mismatch`` and ``transfer_mismatch_50``: 50
+       samples at tt, mean and 3 sigma of the error at 5 and 50 uA.
+   * - R3
+     - moderate
+     - EN low for 5 ns while running. The core stops, but the one-shot's
+       delay has not reset, so the next edge gives no kick and wake-up takes
+       about 270 ns.
+     - The one-shot's delay element is reset directly by the enable, so any
+       low pulse that stops the core re-arms it.
+     - Project row ``wakeup_rearm`` at every corner.
+   * - R4
+     - moderate
+     - A buffer with its n-well on VDD has a gain near 0.8, and no row saw
+       it, since function only asked that OUT move the way Y moved.
+     - The function bench also counts a miss when the OUT step between two
+       plateaus differs from the Z step by more than 5%.
+     - ``function`` and ``function_tt`` rows, and the measurement tests of a
+       low and a dead output gain.
+
+Checked and found consistent in the first review: active current, power-down
+leakage at ff_hot, junction leakage on X, D2 and Z at 125 C, the buffer into
+1.1 pF from Rz, the start-up threshold margin and the CI time.

@@ -1,0 +1,54 @@
+.subckt ccsense_buffer VDD VSS IN OUT PB ENB
+
+* current source, ten units on PB
+* pfet_01v8 rather than lvt keeps the off leakage low in power-down
+xsource0 LEVEL PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource1 LEVEL PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource2 LEVEL PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource3 LEVEL PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource4 LEVEL PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource5 LEVEL PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource6 LEVEL PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource7 LEVEL PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource8 LEVEL PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource9 LEVEL PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* follower, five fingers
+* W = 50 keeps gm/(1.1 pF) near 100 MHz at ss_hot with the least gate charge that Rz must supply
+* L = 0.7 limits the drain-induced drift left over from the cascode at ff_hot
+xfollower0 BOOTSTRAP IN LEVEL LEVEL sky130_fd_pr__pfet_01v8_lvt w=10 l=0.7 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfollower1 BOOTSTRAP IN LEVEL LEVEL sky130_fd_pr__pfet_01v8_lvt w=10 l=0.7 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfollower2 BOOTSTRAP IN LEVEL LEVEL sky130_fd_pr__pfet_01v8_lvt w=10 l=0.7 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfollower3 BOOTSTRAP IN LEVEL LEVEL sky130_fd_pr__pfet_01v8_lvt w=10 l=0.7 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfollower4 BOOTSTRAP IN LEVEL LEVEL sky130_fd_pr__pfet_01v8_lvt w=10 l=0.7 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* drain bootstrap, five fingers
+* the cascode gate is also on IN, so the follower drain moves with IN and its Vsd stays constant
+* twice the follower width at minimum length keeps its Vsg about 0.25 V below the follower's,
+* which holds the follower in saturation
+xcascode0 VSS IN BOOTSTRAP BOOTSTRAP sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcascode1 VSS IN BOOTSTRAP BOOTSTRAP sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcascode2 VSS IN BOOTSTRAP BOOTSTRAP sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcascode3 VSS IN BOOTSTRAP BOOTSTRAP sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcascode4 VSS IN BOOTSTRAP BOOTSTRAP sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* output damping
+* about 300 ohm in series damps the inductive follower output against the 1 pF load
+* without it the response from the Rz source peaks by 0.7 dB at ss_cold
+xdamping LEVEL OUT VSS sky130_fd_pr__res_high_po w=2.85 l=1.4
+
+* power-down clamp
+* minimum size is enough because only leakage remains once PB is at VDD
+xclamp OUT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* n-well junctions
+xwellfollower VSS LEVEL sky130_fd_pr__model__parasitic__diode_pd2nw area=108 perim=42
+xwellcascode VSS BOOTSTRAP sky130_fd_pr__model__parasitic__diode_pd2nw area=154 perim=58
+xwellsource VSS VDD sky130_fd_pr__model__parasitic__diode_pd2nw area=90 perim=46
+
+* wire-load estimates
+cwirein IN VSS 4f
+cwireout OUT VSS 6f
+cwirebias PB VSS 4f
+
+.ends ccsense_buffer

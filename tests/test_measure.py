@@ -1,0 +1,277 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from ccsense import measure
+from ccsense.measure import MeasureError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+# transfer
+
+def sweep(gain_low, gain_high):
+    ix = np.linspace(0, 60e-6, 121)
+    gain = np.interp(ix, [5e-6, 50e-6], [gain_low, gain_high])
+    return ix, ix * gain
+
+
+def test_transfer_known_error():
+    ix, iz = sweep(1.01, 1.01)
+    worst, at_low, at_high = measure.transfer_errors(ix, iz)
+    assert worst == pytest.approx(1.0, abs=1e-6)
+    assert at_low == pytest.approx(1.0, abs=1e-6)
+
+
+def test_transfer_factor_two_and_sign():
+    ix, iz = sweep(2.0, 2.0)
+    assert measure.transfer_errors(ix, iz)[0] == pytest.approx(100.0)
+    ix, iz = sweep(0.99, 0.99)
+    assert measure.transfer_errors(ix, iz)[1] == pytest.approx(-1.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("low, high", [(1.01, 0.97), (0.97, 1.01)])
+def test_transfer_worst_in_both_orders(low, high):
+    ix, iz = sweep(low, high)
+    worst, at_low, at_high = measure.transfer_errors(ix, iz)
+    assert worst == pytest.approx(3.0, abs=1e-6)
+    assert at_low == pytest.approx((low - 1) * 100, abs=1e-6)
+    assert at_high == pytest.approx((high - 1) * 100, abs=1e-6)
+
+
+def test_transfer_error_outside_range_is_ignored():
+    ix = np.linspace(0, 60e-6, 121)
+    iz = ix.copy()
+    iz[ix > 55e-6] *= 1.5
+    assert measure.transfer_errors(ix, iz)[0] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("top", [40e-6, 49e-6])
+def test_transfer_sweep_short_of_50ua_fails(top):
+    ix = np.linspace(1e-6, top, 50)
+    with pytest.raises(MeasureError, match="never reaches"):
+        measure.transfer_errors(ix, ix)
+
+
+def test_transfer_sweep_starting_above_5ua_fails():
+    ix = np.linspace(6e-6, 60e-6, 50)
+    with pytest.raises(MeasureError, match="never falls"):
+        measure.transfer_errors(ix, ix)
+
+
+# frequency response
+
+def single_pole(pole):
+    freq = np.logspace(3, 9, 241)
+    return freq, 0.5 / np.sqrt(1 + (freq / pole) ** 2)
+
+
+def test_f3db_single_pole():
+    freq, mag = single_pole(20e6)
+    assert measure.f3db(freq, mag) == pytest.approx(20e6, rel=0.01)
+
+
+def test_f3db_is_relative_to_low_frequency_gain():
+    freq, mag = single_pole(20e6)
+    assert measure.f3db(freq, 7 * mag) == pytest.approx(measure.f3db(freq, mag), rel=1e-9)
+
+
+def test_f3db_never_falling_fails():
+    freq = np.logspace(3, 9, 10)
+    with pytest.raises(MeasureError):
+        measure.f3db(freq, np.ones(10))
+
+
+def test_f3db_descending_frequency_fails():
+    freq, mag = single_pole(20e6)
+    with pytest.raises(MeasureError):
+        measure.f3db(freq[::-1], mag[::-1])
+
+
+def test_peaking_of_second_order_q_one():
+    freq = np.logspace(5, 9, 4001)
+    pole = 10e6
+    s = 1j * freq / pole
+    mag = np.abs(1 / (s * s + s / 1.0 + 1))
+    expected = 20 * math.log10(1 / math.sqrt(1 - 1 / 4))
+    assert measure.peaking_db(mag) == pytest.approx(expected, abs=0.01)
+
+
+def test_peaking_of_falling_response_is_zero():
+    freq, mag = single_pole(20e6)
+    assert measure.peaking_db(mag) == 0.0
+
+
+# transients
+
+def exponential_step(start, tau, final=40e-6, end=1e-6):
+    t = np.linspace(0, end, 20001)
+    y = np.where(t < start, 0.0, final * (1 - np.exp(-(t - start) / tau)))
+    return t, y
+
+
+def test_settle_time_of_exponential():
+    t, y = exponential_step(100e-9, 10e-9)
+    expected = 10e-9 * math.log(100)
+    assert measure.settle_time(t, y, 100e-9) == pytest.approx(expected, rel=0.02)
+
+
+def test_settle_time_counts_from_the_given_start():
+    t, y = exponential_step(100e-9, 10e-9)
+    late = measure.settle_time(t, y, 50e-9)
+    assert late == pytest.approx(50e-9 + 10e-9 * math.log(100), rel=0.02)
+
+
+def test_settle_time_still_moving_fails():
+    t, y = exponential_step(100e-9, 400e-9)
+    with pytest.raises(MeasureError, match="still moving"):
+        measure.settle_time(t, y, 100e-9)
+
+
+def test_rising_edges_ignore_falling_edges():
+    t = np.linspace(0, 100e-9, 1001)
+    falling = np.where(t < 30e-9, 1.8, 0.0)
+    assert measure.rising_edges(t, falling, 0.9) == []
+    rising = np.where(t < 30e-9, 0.0, 1.8)
+    edges = measure.rising_edges(t, rising, 0.9)
+    assert len(edges) == 1
+    assert edges[0] == pytest.approx(30e-9, abs=0.2e-9)
+
+
+def test_window_mean_of_known_signal():
+    t = np.linspace(0, 1e-6, 1001)
+    y = np.where(t < 0.5e-6, 1.0, 3.0)
+    assert measure.window_mean(t, y, 0.6e-6, 1e-6) == pytest.approx(3.0)
+    assert measure.window_mean(t, y, 0.0, 1e-6) == pytest.approx(2.0, abs=0.01)
+
+
+def test_window_outside_record_fails():
+    t = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError):
+        measure.window_mean(t, t, 0.5e-6, 2e-6)
+
+
+# function
+
+def plateau(vy, offset=0.0, gain=1.0, out_gain=1.0, shift=0.9):
+    ix = vy / 1e4
+    vz = ix * gain * 5e3
+    return {"vy": vy, "vx": vy + offset, "ix": ix, "iz": ix * gain, "vz": vz, "out": shift + out_gain * vz}
+
+
+STAIRS = [0.05, 0.1, 0.2, 0.3, 0.5, 0.05]
+
+
+def test_function_ideal_macro_has_no_miss():
+    misses, worst = measure.function_checks([plateau(vy) for vy in STAIRS])
+    assert misses == 0
+    assert worst["gain_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_function_counts_offset_and_transfer_misses():
+    plateaus = [plateau(vy) for vy in STAIRS]
+    plateaus[2] = plateau(0.2, offset=0.011)
+    plateaus[3] = plateau(0.3, offset=-0.011)
+    misses, worst = measure.function_checks(plateaus)
+    assert misses == 2
+    assert worst["offset_mv"] == pytest.approx(11.0)
+    plateaus = [plateau(vy) for vy in STAIRS]
+    plateaus[0]["iz"] *= 1.03
+    assert measure.function_checks(plateaus)[0] == 1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_function_worst_transfer_in_both_orders(order):
+    plateaus = [plateau(vy) for vy in STAIRS]
+    plateaus[1]["iz"] *= 1 + 0.01 * order
+    plateaus[4]["iz"] *= 1 - 0.015 * order
+    assert measure.function_checks(plateaus)[1]["transfer_pct"] == pytest.approx(1.5, rel=1e-6)
+
+
+def test_function_out_moving_the_wrong_way_misses():
+    plateaus = [plateau(vy) for vy in STAIRS]
+    plateaus[3]["out"] = plateaus[2]["out"] - 0.01
+    misses, _ = measure.function_checks(plateaus)
+    assert misses >= 2
+
+
+def test_function_low_out_gain_misses_every_step():
+    plateaus = [plateau(vy, out_gain=0.8) for vy in STAIRS]
+    misses, worst = measure.function_checks(plateaus)
+    assert misses == len(STAIRS) - 1
+    assert worst["gain_pct"] == pytest.approx(20.0, rel=1e-6)
+
+
+def test_function_dead_output_misses():
+    plateaus = [plateau(vy, out_gain=0.0) for vy in STAIRS]
+    assert measure.function_checks(plateaus)[0] == 2 * (len(STAIRS) - 1)
+
+
+def test_function_zero_current_misses_transfer():
+    plateaus = [plateau(vy) for vy in STAIRS]
+    plateaus[0]["ix"] = 0.0
+    assert measure.function_checks(plateaus)[0] == 1
+
+
+def test_plateau_ends_of_staircase():
+    t = np.linspace(0, 1e-6, 1001)
+    source = np.interp(t, [0, 300e-9, 310e-9, 600e-9, 610e-9, 1e-6], [0, 0, 0.1, 0.1, 0.2, 0.2])
+    ends = measure.plateau_ends(t, source)
+    assert [level for level, _ in ends] == pytest.approx([0.0, 0.1, 0.2])
+    assert [end for _, end in ends] == pytest.approx([300e-9, 600e-9, 1e-6])
+
+
+# tables and the command line
+
+def test_read_table_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such table"):
+        measure.read_table(str(tmp_path / "none.dat"), ["ix"])
+
+
+def test_read_table_missing_column_fails():
+    with pytest.raises(MeasureError, match="missing columns"):
+        measure.read_table(os.path.join(CASES, "transfer_good.dat"), ["ix", "nothing"])
+
+
+def test_read_table_garbled_row_fails():
+    with pytest.raises(MeasureError, match="unparsed"):
+        measure.read_table(os.path.join(CASES, "transfer_garbled.dat"), ["ix"])
+
+
+def run_measure(bench, table, tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    if table is not None:
+        with open(os.path.join(CASES, table)) as source:
+            (folder / f"{bench}.dat").write_text(source.read())
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run(
+        [sys.executable, "-m", "ccsense.measure", bench],
+        cwd=ROOT, env=environment, capture_output=True, text=True,
+    )
+
+
+def test_command_prints_transfer_figures(tmp_path):
+    result = run_measure("transfer", "transfer_good.dat", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["error_pct"]) == pytest.approx(1.0, abs=1e-3)
+    assert float(figures["iy_max_ua"]) == pytest.approx(0.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("table", [None, "transfer_garbled.dat", "transfer_short.dat"])
+def test_command_fails_on_bad_input(table, tmp_path):
+    result = run_measure("transfer", table, tmp_path)
+    assert result.returncode != 0
+    assert "measure error" in result.stderr
+    assert "error_pct" not in result.stdout
+
+
+def test_command_unknown_bench_fails(tmp_path):
+    result = run_measure("nothing", None, tmp_path)
+    assert result.returncode != 0
