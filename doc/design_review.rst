@@ -29,9 +29,9 @@ the row names fewer. Runs marked as corner work are not yet made and stand in
      - Offset and D2 pole sized together: PMOS units near 64 um2, MP5 at 1:4,
        a 1:16 sense copy, about 1.1 pF on D2, buffer at 100 uA. Budgets are
        7.6 mV and 26 MHz at ss_hot.
-     - ``offset`` row, 50 mismatch samples at vy 0.05 and 0.5 V at tt.
-       ``bandwidth`` row at every corner. The mismatch run of the offset
-       bench at ss_hot and ff_hot is corner work.
+     - ``offset`` row, 50 mismatch samples at vy 0.05 and 0.5 V at every
+       corner, so ss_hot and ff_hot at vy 0.05 V are included.
+       ``bandwidth`` row at every corner.
    * - DR2
      - serious
      - The positive loop (T0 of 0.14 to 0.28 at vy 0.3 V) lowers the mirror
@@ -48,16 +48,16 @@ the row names fewer. Runs marked as corner work are not yet made and stand in
        60 uA, G reaches about 1.38 V and leaves 0.31 to 0.33 V for MP4. MN1
        then carries less than iX and Vx - Vy goes negative.
      - MN1 and MN2 sit in an isolated p-well, so neither has body effect.
-     - ``function`` row at every corner, ``offset`` row (nominal at every
-       corner, vy 0.5 V included). The crossing at ss, -40 C and res low is
-       corner work.
+     - ``function`` row at every corner, ``offset`` row at every corner with
+       vy 0.5 V included. The crossing at ss, -40 C and res low is corner
+       work.
    * - DR4
      - serious
      - A fixed cascode bias cannot keep the Z cascode saturated from 4 uA at
        ff_hot to 60 uA at ss_cold. The drains of MP3 and MP6 then differ by
        up to 0.35 V, a transfer error of 1 to 2.5%.
-     - The Z cascode bias tracks the core current, with a floor from the
-       reference for start-up.
+     - The Z cascode bias comes from a replica that carries a copy of iX,
+       with a floor from NB for start-up.
      - ``transfer`` row at every corner, from 5 to 50 uA, so ff_hot at 5 uA
        and ss_cold at 50 uA are both judged.
    * - DR5
@@ -107,7 +107,8 @@ the row names fewer. Runs marked as corner work are not yet made and stand in
        the deep n-well at VDD, which no MOS model shows.
      - MN1 and MN2 share one p-well tied to X. X equals Y when active and is
        0 V in power-down, so no junction is forward biased. The p-well to
-       deep n-well junction is modelled with the kit's diode.
+       deep n-well junction is estimated as a capacitor on X until the
+       layout is extracted.
      - ``powerdown`` row at ff_hot, whose bench also prints the Y pin
        current.
    * - R2
@@ -118,7 +119,8 @@ the row names fewer. Runs marked as corner work are not yet made and stand in
      - Mirror area, overdrive and the D2 pole are budgeted together against
        2%. Where that is out of reach, the row stays listed as unmet.
      - Project rows ``transfer_mismatch`` and ``transfer_mismatch_50``: 50
-       samples at tt, mean and 3 sigma of the error at 5 and 50 uA.
+       samples at every corner, mean and 3 sigma of the error at 5 and
+       50 uA. Both miss and stand in the pending list.
    * - R3
      - moderate
      - EN low for 5 ns while running. The core stops, but the one-shot's

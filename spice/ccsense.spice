@@ -1,4 +1,3 @@
-* ccsense current-sense front end, top level
 .include ccsense_bias.spice
 .include ccsense_core.spice
 .include ccsense_buffer.spice

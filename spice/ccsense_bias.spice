@@ -1,5 +1,3 @@
-* ccsense_bias
-
 .subckt ccsense_bias VDD VSS EN IREF NB PB ENI ENB KICK
 
 * enable buffers
