@@ -8,7 +8,7 @@ was eased. A second review of the plan added the cases R1 to R4.
 
 The last column names the row or bench that covers each finding. Rows run in
 ``signoff run signoff/ccsense.toml`` on every landing, at every corner unless
-the row names fewer. Runs marked as corner work are not yet made and stand in
+the row names fewer, and rows with mismatch samples draw them at tt. Runs marked as corner work are not yet made and stand in
 ``signoff/pending``.
 
 .. list-table::
@@ -29,9 +29,10 @@ the row names fewer. Runs marked as corner work are not yet made and stand in
      - Offset and D2 pole sized together: PMOS units near 64 um2, MP5 at 1:4,
        a 1:16 sense copy, about 1.1 pF on D2, buffer at 100 uA. Budgets are
        7.6 mV and 26 MHz at ss_hot.
-     - ``offset`` row, 50 mismatch samples at vy 0.05 and 0.5 V at every
-       corner, so ss_hot and ff_hot at vy 0.05 V are included.
-       ``bandwidth`` row at every corner.
+     - ``offset`` row, 50 mismatch samples at vy 0.05 and 0.5 V at tt.
+       ``bandwidth`` row at every corner. The same mismatch run of the
+       offset bench at ss_hot and ff_hot (``signoff sim --corner``) gave
+       6.5 and 7.8 mV at 3 sigma, both at vy 0.05 V.
    * - DR2
      - serious
      - The positive loop (T0 of 0.14 to 0.28 at vy 0.3 V) lowers the mirror
@@ -48,9 +49,9 @@ the row names fewer. Runs marked as corner work are not yet made and stand in
        60 uA, G reaches about 1.38 V and leaves 0.31 to 0.33 V for MP4. MN1
        then carries less than iX and Vx - Vy goes negative.
      - MN1 and MN2 sit in an isolated p-well, so neither has body effect.
-     - ``function`` row at every corner, ``offset`` row at every corner with
-       vy 0.5 V included. The crossing at ss, -40 C and res low is corner
-       work.
+     - ``function`` row at every corner, ``offset`` row with vy 0.5 V
+       (mismatch at tt; the same run at ss_cold gave -7.2 mV at 3 sigma).
+       The crossing at ss, -40 C and res low is corner work.
    * - DR4
      - serious
      - A fixed cascode bias cannot keep the Z cascode saturated from 4 uA at
@@ -119,8 +120,8 @@ the row names fewer. Runs marked as corner work are not yet made and stand in
      - Mirror area, overdrive and the D2 pole are budgeted together against
        2%. Where that is out of reach, the row stays listed as unmet.
      - Project rows ``transfer_mismatch`` and ``transfer_mismatch_50``: 50
-       samples at every corner, mean and 3 sigma of the error at 5 and
-       50 uA. Both miss and stand in the pending list.
+       samples at tt, mean and 3 sigma of the error at 5 and 50 uA. Both
+       miss and stand in the pending list.
    * - R3
      - moderate
      - EN low for 5 ns while running. The core stops, but the one-shot's

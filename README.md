@@ -42,7 +42,7 @@ Every figure below is from the schematic (transistors with estimated wire loads,
 | transfer_fine, stretch (%) | 0.5 | 0.39 | 0.65 | 0.46 | 0.79 | 0.34 |
 | model_bandwidth (%) | 10 at tt | not built | | | | |
 
-Blank cells are corners that the row does not name. The two mismatch rows of the transfer were run at tt for this table, and `signoff run` runs them at every corner. The stretch rows gate nothing. The X resistance is measured with Y held only by its 1 kohm source. OUT sits 0.49 V (ff_hot, vy 0.05 V) to 1.10 V (ss_cold, vy 0.5 V) above ground, so the comparator's reference must track the level shift of the buffer.
+Blank cells are corners that the row does not name. `signoff run` draws its mismatch samples at tt only. The offset figures at the other corners come from `signoff sim --corner` runs with the same 50 samples, and the two mismatch rows of the transfer were run at tt alone. The stretch rows gate nothing. The X resistance is measured with Y held only by its 1 kohm source. OUT sits 0.49 V (ff_hot, vy 0.05 V) to 1.10 V (ss_cold, vy 0.5 V) above ground, so the comparator's reference must track the level shift of the buffer.
 
 Every row not yet met and every part not yet built stands in `signoff/pending`, which CI prints.
 
