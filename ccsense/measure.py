@@ -269,7 +269,7 @@ def bench_supply(path, scale, name):
     begin = end * 0.8
     idd = window_mean(data["time"], data["idd"], begin, end)
     iy = window_mean(data["time"], data["iy"], begin, end)
-    return {name: abs(idd) * scale, "iy_ua": iy * 1e6}
+    return {name: idd * scale, "iy_ua": iy * 1e6}
 
 
 def plateau_ends(t, source, least=50e-9):
@@ -318,31 +318,27 @@ def bench_xres(path):
     return {"rx_ohm": low_frequency, "rx_20mhz_ohm": high_frequency}
 
 
+READERS = {
+    "transfer": bench_transfer,
+    "transfer_mismatch": bench_transfer,
+    "bandwidth": bench_bandwidth,
+    "stability": bench_stability,
+    "wakeup": bench_wakeup,
+    "wakeup_rearm": lambda path: bench_wakeup(path, edge_index=1),
+    "powerdown": lambda path: bench_supply(path, 1e6, "idd_ua"),
+    "active": lambda path: bench_supply(path, 1e3, "idd_ma"),
+    "function": bench_function,
+    "xres": bench_xres,
+}
+
+
 def main(argv):
     if len(argv) != 2:
         raise MeasureError("usage: python3 -m ccsense.measure BENCH")
     bench = argv[1]
-    path = _env_path(f"{bench}.dat")
-    if bench in ("transfer", "transfer_mismatch"):
-        figures = bench_transfer(path)
-    elif bench == "bandwidth":
-        figures = bench_bandwidth(path)
-    elif bench == "stability":
-        figures = bench_stability(path)
-    elif bench == "wakeup":
-        figures = bench_wakeup(path)
-    elif bench == "wakeup_rearm":
-        figures = bench_wakeup(path, edge_index=1)
-    elif bench == "powerdown":
-        figures = bench_supply(path, 1e6, "idd_ua")
-    elif bench == "active":
-        figures = bench_supply(path, 1e3, "idd_ma")
-    elif bench == "function":
-        figures = bench_function(path)
-    elif bench == "xres":
-        figures = bench_xres(path)
-    else:
+    if bench not in READERS:
         raise MeasureError(f"unknown bench {bench}")
+    figures = READERS[bench](_env_path(f"{bench}.dat"))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -156,6 +156,20 @@ def test_window_outside_record_fails():
         measure.window_mean(t, t, 0.5e-6, 2e-6)
 
 
+@pytest.mark.parametrize("current", [0.33e-3, -0.33e-3])
+def test_supply_current_keeps_its_sign(current, tmp_path):
+    t = np.linspace(0, 2e-6, 201)
+    idd = np.where(t < 0.2e-6, 5 * current, current)
+    table = tmp_path / "supply.dat"
+    with open(table, "w") as handle:
+        handle.write(" time idd iy\n")
+        for row in zip(t, idd, np.full_like(t, 0.5e-6)):
+            handle.write(" ".join(f"{value:.8e}" for value in row) + "\n")
+    figures = measure.bench_supply(str(table), 1e3, "idd_ma")
+    assert figures["idd_ma"] == pytest.approx(current * 1e3)
+    assert figures["iy_ua"] == pytest.approx(0.5)
+
+
 # function
 
 def plateau(vy, offset=0.0, gain=1.0, out_gain=1.0, shift=0.9):
