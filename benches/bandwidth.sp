@@ -14,10 +14,20 @@ xdut vdd 0 en iref y out ccsense
 .control
 save v(out) v(xdut.z)
 ac dec 40 10k 2g
-let hout = mag(v(out))
-let hz = mag(v(xdut.z))
+
+* the bottom of the input range, where the d2 pole is lowest
+alter vysrc dc = 0.1
+ac dec 40 10k 2g
+alter vysrc dc = 0.05
+ac dec 40 10k 2g
+
+let hout = mag(ac1.v(out))
+let hz = mag(ac1.v(xdut.z))
+let hout_010 = mag(ac2.v(out))
+let hout_005 = mag(v(out))
+
 set wr_singlescale
 set wr_vecnames
-wrdata bandwidth.dat hout hz
+wrdata bandwidth.dat hout hz hout_010 hout_005
 .endc
 .end

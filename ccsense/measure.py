@@ -237,11 +237,18 @@ def bench_transfer(path):
     }
 
 
+def bench_core(path):
+    data = read_table(path, ["vy", "ix", "iz"])
+    return {"transfer_error_pct": transfer_errors(data["ix"], data["iz"])[0]}
+
+
 def bench_bandwidth(path):
-    data = read_table(path, ["frequency", "hout", "hz"])
+    data = read_table(path, ["frequency", "hout", "hz", "hout_010", "hout_005"])
     return {
         "f3db_mhz": f3db(data["frequency"], data["hout"]) / 1e6,
         "f3db_z_mhz": f3db(data["frequency"], data["hz"]) / 1e6,
+        "f3db_vy010_mhz": f3db(data["frequency"], data["hout_010"]) / 1e6,
+        "f3db_vy005_mhz": f3db(data["frequency"], data["hout_005"]) / 1e6,
         "gain_lf": float(data["hout"][0]),
     }
 
@@ -261,6 +268,28 @@ def bench_wakeup(path, edge_index=0):
         raise MeasureError(f"wakeup: {len(edges)} enable edges, wanted edge {edge_index + 1}")
     start = edges[edge_index]
     return {"settle_ns": settle_time(data["time"], data["iz"], start) * 1e9}
+
+
+def bench_recovery(path):
+    """Settling of the Z current after Y returns from below ground, and the Y current while low."""
+    data = read_table(path, ["time", "vsrc", "iy", "iz"])
+    t = data["time"]
+    source = data["vsrc"]
+    low, high = float(np.min(source)), float(np.max(source))
+    if high - low < 0.1:
+        raise MeasureError(f"recovery: Y source moves by {high - low:.3g} V only")
+
+    threshold = 0.5 * (low + high)
+    returns = rising_edges(t, source, threshold)
+    falls = rising_edges(t, -source, -threshold)
+    if len(returns) != 1 or len(falls) != 1 or falls[0] >= returns[0]:
+        raise MeasureError(
+            f"recovery: {len(falls)} falling and {len(returns)} rising Y edges, wanted one of each in that order"
+        )
+
+    held = np.nonzero(source <= low + 0.01 * (high - low))[0]
+    iy = window_mean(t, data["iy"], t[held[0]], t[held[-1]])
+    return {"settle_ns": settle_time(t, data["iz"], returns[0]) * 1e9, "iy_ua": iy * 1e6}
 
 
 def bench_supply(path, scale, name):
@@ -321,6 +350,7 @@ def bench_xres(path):
 READERS = {
     "transfer": bench_transfer,
     "transfer_mismatch": bench_transfer,
+    "core": bench_core,
     "bandwidth": bench_bandwidth,
     "stability": bench_stability,
     "wakeup": bench_wakeup,
@@ -328,6 +358,7 @@ READERS = {
     "powerdown": lambda path: bench_supply(path, 1e6, "idd_ua"),
     "active": lambda path: bench_supply(path, 1e3, "idd_ma"),
     "function": bench_function,
+    "recovery": bench_recovery,
     "xres": bench_xres,
 }
 

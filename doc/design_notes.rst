@@ -45,10 +45,14 @@ Core
 Kit p-well diode
    The kit's pw2dn diode on the shared p-well of MN1 and MN2 carried a
    series resistance near 1e-12 ohm at the drawn area, and ngspice then lost
-   several microamperes of current at X, a 29% transfer error. The junction
-   is modelled as a fixed 120 fF capacitor from X to VDD (400 um2 and 80 um
-   of well at 1.5 V of reverse bias), and its leakage is left out until the
-   extracted netlist replaces it.
+   several microamperes of current at X, a 29% transfer error. The schematic
+   first carried a fixed 120 fF capacitor from X to VDD in its place. The
+   drawn core now supplies the junction, which Magic extracts as 39.6 fF of
+   capacitance (308 um2 of p-well) with no diode. Its leakage is estimated
+   by the ``junction`` testbench of signoff/ccsense_core.toml, which biases
+   the kit's pw2dn and ps2dn diodes at the drawn areas. At ff_hot it gives
+   0.20 nA for the p-well and 0.71 nA for the deep n-well, against 3 uA of
+   power-down current.
 
 Long floor devices
    nfet_01v8 at W = 0.42 um, L = 20 um falls in a model bin that sinks about
@@ -104,6 +108,84 @@ Transfer sweep start
    At ff_cold, where Rx is low, the sweep that started at 0.04 V on Y began
    at 5.16 uA, so the transfer measurement refused it. The sweeps now start
    at 0.03 V.
+
+Recovery after Y below ground
+   In the recovery testbench (Y held at -0.3 V through its 1 kohm source for
+   1 us, then returned to 0.3 V) the Z current took 193 to 334 ns to settle
+   within 1%, worst at ss_hot, and 200 ns after the return it was still 97 to
+   99.5% low at tt, ss_hot and ff_hot. Two effects held the core at zero
+   current. With Y below ground MN1 pulls G down to one threshold above Y, X
+   cannot follow below 0 V, so MN2 and MN9 are cut off, and after the return
+   only the 0.3 uA floor kick lifts G, which must climb by about 0.6 V. MN7
+   also pins C at 0 V while Y is negative, so MN9 starves and E rises to 1.0
+   to 1.35 V. MN8 then drew 184 to 223 uA from VSS into Y during the
+   excursion and held Y near 0.1 V for up to 300 ns after it, with 200 uA
+   flowing into the pin. A weak long device from E to C (MN34) now keeps E
+   near a threshold above C, and a slew aid (MN30 to MN33) drives G with 15
+   to 20 uA while MN1 is cut off and the kick is active. Recovery now takes
+   65 to 107 ns, and 104 to 127 uA flows out of Y while it is held low. The
+   aid stays off in every steady state, including 20 mismatch samples at vy =
+   -0.05, 0 and 0.01 V at tt, ss_cold and ff_hot (hand runs). Transfer,
+   offset, stability, power-down and the bandwidth at vy = 0.3 V are
+   unchanged to three digits. The wake-up moved from 56.6 to 58.1 ns at tt
+   and from 71.2 to 65.2 ns at ss_hot, the bandwidth at vy = 0.05 V fell by
+   up to 0.8% (MN30 adds to the gate capacitance of G), and the largest Y
+   current of the transfer sweep at ff_hot rose from 0.09 to 0.13 uA.
+
+Recovery to the bottom of the range
+   Returning Y to 0.05 V instead of 0.3 V is slower, 283 ns at ss_cold and
+   393 ns at ff_hot (446 and 612 ns before the fix), in hand runs of the
+   recovery testbench with the return level changed. The aid stops once
+   MN1 conducts again, and the rest is the light-load response, since even
+   a plain step of Y from 0 to 0.05 V takes 122 and 197 ns at those
+   corners.
+
+Wake-up shape at ss_cold
+   After the enable edge the Z current rises to 12.8 uA within 20 ns, falls
+   back to zero for about 30 ns while the one-shot is still on, overshoots by
+   6.5% and settles at 83 ns (hand run of the wake-up testbench). The first
+   rise is the buffer starting up. Its follower source climbs by 0.9 V in 12
+   ns as PB settles and charges the follower gate through Rz, and the rise
+   disappears when the buffer input is driven from a copy of Z. The zero
+   follows from VCP, which is held at VDD in power-down and only comes down
+   once MP12 has charged the replica sink gate Q, about 40 ns after D2 falls.
+   Until then the Z cascode is off and MP6 charges S6 to VDD. S6 discharges
+   into Z when VCP is released, and the buffer input adds to the overshoot as
+   Z rises. Nothing is changed. The wake-up row holds with 83 ns, and Z
+   carries no defined value before the wake-up time. A faster release would
+   need a stronger replica sink at enable, which moves the cascode bias, or
+   VCP held low in power-down, which opens a path from VDD through MP10 and
+   MP11. The same lag of VCP costs about 40 ns of the recovery time above.
+
+Layout
+------
+
+X capacitance and the bandwidth
+   Removing the schematic's estimated loads from the core (the 120 fF p-well
+   capacitor and 4 to 8 fF of wire on each node) lowered the bandwidth at
+   tt from 40.7 to 35.3 MHz, not raised it. A capacitor of 120 fF on X,
+   whether to VDD or to VSS, alone restores 40.6 MHz in the bandwidth
+   testbench at tt, so capacitance on X helps the response from Y to OUT.
+   The mechanism was not analysed further. The extracted core brings 66 fF
+   on X and gives 37.9 MHz at tt and 27.9 MHz at ff_hot.
+
+Latch-up rules with end taps
+   The first placement had one tap at each end of every well, and Magic's
+   latch-up rules (LU.2, LU.3) failed. Every well and substrate group is now
+   closed by a tap ring on its own net.
+
+D2 capacitance
+   The extracted D2 carries 54 fF of wiring and junction capacitance, against
+   the 8 fF estimate that the schematic had. About 21 fF of it belongs to the
+   bank's own device geometry, and the D2 gate lane runs across the bank
+   with no other lane beside it. The bandwidth at vy = 0.3 V still meets its
+   row at every corner (27.9 MHz at ff_hot).
+
+Recovery on the extracted core
+   Recovery after Y held below ground takes 120 to 159 ns on the extracted
+   core, against 65 to 107 ns on the schematic. The extracted KICK node
+   carries 48 fF of wiring, which the slew aid must charge, and the
+   difference was not traced further. The row holds at every corner.
 
 Budgets missed
 --------------

@@ -8,8 +8,9 @@ was eased. A second review of the plan added the cases R1 to R4.
 
 The last column names the row or bench that covers each finding. Rows run in
 ``signoff run signoff/ccsense.toml`` on every landing, at every corner unless
-the row names fewer, and rows with mismatch samples draw them at tt. Runs marked as corner work are not yet made and stand in
-``signoff/pending``.
+the row names fewer, and rows with mismatch samples draw them at tt. The
+sweeps outside CI (``make crossings`` and ``make mismatch``) keep their
+figures in *Corner crossings and mismatch*.
 
 .. list-table::
    :header-rows: 1
@@ -30,9 +31,9 @@ the row names fewer, and rows with mismatch samples draw them at tt. Runs marked
        a 1:16 sense copy, about 1.1 pF on D2, buffer at 100 uA. Budgets are
        7.6 mV and 26 MHz at ss_hot.
      - ``offset`` row, 50 mismatch samples at vy 0.05 and 0.5 V at tt.
-       ``bandwidth`` row at every corner. The same mismatch run of the
-       offset bench at ss_hot and ff_hot (``signoff sim --corner``) gave
-       6.5 and 7.8 mV at 3 sigma, both at vy 0.05 V.
+       ``bandwidth`` row at every corner, on the extracted core. The same
+       mismatch run at every corner (``make mismatch``) gives at most
+       7.8 mV, at ff_hot and vy 0.05 V.
    * - DR2
      - serious
      - The positive loop (T0 of 0.14 to 0.28 at vy 0.3 V) lowers the mirror
@@ -50,8 +51,9 @@ the row names fewer, and rows with mismatch samples draw them at tt. Runs marked
        then carries less than iX and Vx - Vy goes negative.
      - MN1 and MN2 sit in an isolated p-well, so neither has body effect.
      - ``function`` row at every corner, ``offset`` row with vy 0.5 V
-       (mismatch at tt; the same run at ss_cold gave -7.2 mV at 3 sigma).
-       The crossing at ss, -40 C and res low is corner work.
+       (mismatch at tt in CI and at every corner in ``make mismatch``). The
+       crossing at ss, -40 C, 1.7 V and res low is run by ``make
+       crossings``.
    * - DR4
      - serious
      - A fixed cascode bias cannot keep the Z cascode saturated from 4 uA at

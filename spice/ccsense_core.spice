@@ -13,12 +13,6 @@ XMN2B D2 KICK X X sky130_fd_pr__nfet_01v8 w=7.5 l=1.5 ad=2.18 as=2.18 pd=15.58 p
 XMN2C D2 KICK X X sky130_fd_pr__nfet_01v8 w=7.5 l=1.5 ad=2.18 as=2.18 pd=15.58 ps=15.58
 XMN2D D2 KICK X X sky130_fd_pr__nfet_01v8 w=7.5 l=1.5 ad=2.18 as=2.18 pd=15.58 ps=15.58
 
-* p-well to deep n-well junction
-* Modelled as a fixed capacitor (400 um2 and 80 um of well at 1.5 V reverse bias). The kit's
-* pw2dn diode carries an rs of about 1e-12 ohm at this area, and ngspice then loses several uA
-* of KCL at X, so the diode instance is kept out until the extracted netlist replaces it.
-CPW X VDD 120f
-
 * pmos mirror bank, unit w=10 l=1.6
 XMP3A D2 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1.6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 64 um2 per side for mismatch, w/l 25 sets the d2 pole
 XMP3B D2 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1.6 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -43,6 +37,9 @@ XMN8A Y E VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.5
 XMN8B Y E VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN8C Y E VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN8D Y E VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* With Y below ground MN7 pins C at 0 V, MN9 starves and E would rise to about 1.2 V. MN8 then
+* holds Y near 0.1 V after Y returns, so E gets its own weak path to C.
+XMN34 E E C VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ long, 30 nA at ff_hot and vy 0.05 keeps the y current error near 0.1 uA
 
 * cascodes on vcp, each in its own n-well tied to its source
 XMP6CA Z VCP S6 S6 sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ w/l 64 keeps vcp above ground at ss_cold
@@ -81,6 +78,14 @@ XMN17 K NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.15 as=0.15 pd=1.58 ps
 XMP18 K K VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regular vt, off leakage far below 10 nA
 XMP19 KICK K VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gain of one, the vy = 0.01 loop stays flat
 
+* slew aid
+* MN30 sees MN1's vgs and sinks up to twice the kick current, which MN1 always carries in a
+* steady state, so A stays at Y and MN32 is off. Only while G lags Y with MN1 cut off, as after Y
+* returns from below ground, does the kick copy lift A and MN32 drive G up.
+XMP31 A K VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of mp18, the kick current pulls a up
+XMN30 A KICK Y VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt, twice mn1 at the same vgs in 3 um2, so a stays fast
+XMN32 VDD A KICK VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 15 to 20 uA into g, vgs near -0.5 V and under 1 fA when idle
+
 * power-down
 * S4, S5 and S6 are held at VDD too. Left floating they sit low in power-down, and their rise at
 * enable pumps VCP above VDD through the cascode gates, which holds the core near zero current for
@@ -89,6 +94,7 @@ XMP19 KICK K VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 XMN20 KICK ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ small clamp, leaks little into g
 XMN21 E ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ small clamp
 XMN22 Q ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ small clamp
+XMN33 A ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ small clamp, a left at y would turn mn32 on into the g clamp
 XMP23 D2 ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ regular vt, little leakage into d2
 XMP24 VCP ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ small pull-up
 XMP25 R1 ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ small pull-up
@@ -96,17 +102,5 @@ XMP26 K ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 
 XMP27 S4 ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ small pull-up
 XMP28 S5 ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ small pull-up
 XMP29 S6 ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ small pull-up
-
-* wire-load estimates
-CWG KICK VSS 4f
-CWD2 D2 VSS 8f
-CWX X VSS 4f
-CWY Y VSS 4f
-CWZ Z VSS 4f
-CWS4 S4 VSS 2f
-CWS5 S5 VSS 2f
-CWS6 S6 VSS 2f
-CWR1 R1 VSS 2f
-CWVCP VCP VSS 4f
 
 .ends ccsense_core

@@ -93,6 +93,32 @@ def test_f3db_descending_frequency_fails():
         measure.f3db(freq[::-1], mag[::-1])
 
 
+def test_bandwidth_figures_follow_their_columns(tmp_path):
+    freq, main = single_pole(30e6)
+    columns = [main, single_pole(40e6)[1], single_pole(12e6)[1], single_pole(6e6)[1]]
+    table = tmp_path / "bandwidth.dat"
+    with open(table, "w") as handle:
+        handle.write(" frequency hout hz hout_010 hout_005\n")
+        for row in zip(freq, *columns):
+            handle.write(" " + " ".join(f"{value:.10e}" for value in row) + "\n")
+    figures = measure.bench_bandwidth(str(table))
+    assert figures["f3db_mhz"] == pytest.approx(30, rel=0.01)
+    assert figures["f3db_z_mhz"] == pytest.approx(40, rel=0.01)
+    assert figures["f3db_vy010_mhz"] == pytest.approx(12, rel=0.01)
+    assert figures["f3db_vy005_mhz"] == pytest.approx(6, rel=0.01)
+
+
+def test_bandwidth_without_low_input_columns_fails(tmp_path):
+    freq, mag = single_pole(30e6)
+    table = tmp_path / "bandwidth.dat"
+    with open(table, "w") as handle:
+        handle.write(" frequency hout hz\n")
+        for row in zip(freq, mag, mag):
+            handle.write(" " + " ".join(f"{value:.10e}" for value in row) + "\n")
+    with pytest.raises(MeasureError, match="missing columns"):
+        measure.bench_bandwidth(str(table))
+
+
 def test_peaking_of_second_order_q_one():
     freq = np.logspace(5, 9, 4001)
     pole = 10e6
@@ -168,6 +194,60 @@ def test_supply_current_keeps_its_sign(current, tmp_path):
     figures = measure.bench_supply(str(table), 1e3, "idd_ma")
     assert figures["idd_ma"] == pytest.approx(current * 1e3)
     assert figures["iy_ua"] == pytest.approx(0.5)
+
+
+def write_recovery(path, tau, iy_low=-150e-6, rise_first=False):
+    t = np.arange(0, 4e-6, 0.5e-9)
+    levels = [0.3, 0.3, -0.3, -0.3, 0.3]
+    if rise_first:
+        levels = [-0.3, -0.3, 0.3, 0.3, -0.3]
+    source = np.interp(t, [0, 1000e-9, 1010e-9, 2010e-9, 2020e-9], levels)
+    iz = np.where(t < 2020e-9, 0.0, 30e-6 * (1 - np.exp(-(t - 2020e-9) / tau)))
+    iz = np.where(t < 1000e-9, 30e-6, iz)
+    iy = np.where((t > 1010e-9) & (t < 2010e-9), iy_low, 0.0)
+    with open(path, "w") as handle:
+        handle.write(" time vsrc iy iz\n")
+        for row in zip(t, source, iy, iz):
+            handle.write(" " + " ".join(f"{value:.10e}" for value in row) + "\n")
+
+
+@pytest.mark.parametrize("tau", [10e-9, 20e-9])
+def test_recovery_counts_from_the_return_edge(tau, tmp_path):
+    table = tmp_path / "recovery.dat"
+    write_recovery(table, tau)
+    figures = measure.bench_recovery(str(table))
+    assert figures["settle_ns"] == pytest.approx(5 + tau * 1e9 * math.log(100), rel=0.02)
+    assert figures["iy_ua"] == pytest.approx(-150, rel=1e-3)
+
+
+def test_recovery_with_edges_in_the_wrong_order_fails(tmp_path):
+    table = tmp_path / "recovery.dat"
+    write_recovery(table, 10e-9, rise_first=True)
+    with pytest.raises(MeasureError, match="edges"):
+        measure.bench_recovery(str(table))
+
+
+def test_recovery_command(tmp_path):
+    table = tmp_path / "recovery_good.dat"
+    write_recovery(table, 20e-9)
+    result = run_measure("recovery", str(table), tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["settle_ns"]) == pytest.approx(5 + 20 * math.log(100), rel=0.02)
+
+
+def test_recovery_command_fails_on_bad_input(tmp_path):
+    assert run_measure("recovery", None, tmp_path).returncode != 0
+    table = tmp_path / "recovery_garbled.dat"
+    write_recovery(table, 20e-9)
+    lines = table.read_text().splitlines()
+    lines[3000] = lines[3000].replace("e-", "x-", 1)
+    table.write_text("\n".join(lines) + "\n")
+    (tmp_path / "second").mkdir()
+    result = run_measure("recovery", str(table), tmp_path / "second")
+    assert result.returncode != 0
+    assert "unparsed" in result.stderr
+    assert "settle_ns" not in result.stdout
 
 
 # function
@@ -278,9 +358,17 @@ def test_command_prints_transfer_figures(tmp_path):
     assert float(figures["iy_max_ua"]) == pytest.approx(0.2, abs=1e-6)
 
 
+def test_command_prints_core_transfer(tmp_path):
+    result = run_measure("core", "transfer_good.dat", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["transfer_error_pct"]) == pytest.approx(1.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("bench", ["transfer", "core"])
 @pytest.mark.parametrize("table", [None, "transfer_garbled.dat", "transfer_short.dat"])
-def test_command_fails_on_bad_input(table, tmp_path):
-    result = run_measure("transfer", table, tmp_path)
+def test_command_fails_on_bad_input(bench, table, tmp_path):
+    result = run_measure(bench, table, tmp_path)
     assert result.returncode != 0
     assert "measure error" in result.stderr
     assert "error_pct" not in result.stdout

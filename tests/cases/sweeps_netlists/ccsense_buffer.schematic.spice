@@ -1,0 +1,1 @@
+* ccsense_buffer

@@ -1,0 +1,1 @@
+* ccsense_core, extracted by Magic

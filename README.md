@@ -84,4 +84,4 @@ The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with n
 
 ## Documents
 
-The design review (`doc/design_review.rst`) keeps the faults found in the plan with the rows that cover them. The design notes (`doc/design_notes.rst`) keep each design failure met so far with its cause and fix, the budgets that are missed, and the recorded attempts at the transfer under mismatch. The technique comes from Chapter 5, CMOS Current Conveyor, section 5.1 (CMOS CCII+ circuit), of a Turkish textbook on current conveyors.
+The design review (`doc/design_review.rst`) keeps the faults found in the plan with the rows that cover them. The design notes (`doc/design_notes.rst`) keep each design failure met so far with its cause and fix, the budgets that are missed, and the recorded attempts at the transfer under mismatch. The technique comes from the textbook chapter *CMOS Current Conveyor* (Chapter 5, in Turkish), section 5.1, *CMOS CCII+ circuit*.
