@@ -149,6 +149,19 @@ def settle_time(t, y, start, tolerance=0.01, tail=0.1):
     return float(t[outside_after[-1] + 1] - start)
 
 
+def overshoot_pct(t, y, start, tail=0.1):
+    """Peak of y after start above its final value, in % of the final value (0 when it never passes it)."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if start >= t[-1]:
+        raise MeasureError("overshoot: start lies past the record")
+    final = float(np.mean(y[t >= t[-1] - tail * (t[-1] - start)]))
+    if final == 0:
+        raise MeasureError("overshoot: final value is zero")
+    peak = float(np.max(y[t >= start] / final))
+    return max(0.0, 100 * (peak - 1))
+
+
 def window_mean(t, y, begin, end):
     """Time average of y over [begin, end]."""
     t = np.asarray(t, dtype=float)
@@ -289,7 +302,11 @@ def bench_recovery(path):
 
     held = np.nonzero(source <= low + 0.01 * (high - low))[0]
     iy = window_mean(t, data["iy"], t[held[0]], t[held[-1]])
-    return {"settle_ns": settle_time(t, data["iz"], returns[0]) * 1e9, "iy_ua": iy * 1e6}
+    return {
+        "settle_ns": settle_time(t, data["iz"], returns[0]) * 1e9,
+        "overshoot_pct": overshoot_pct(t, data["iz"], returns[0]),
+        "iy_ua": iy * 1e6,
+    }
 
 
 def bench_supply(path, scale, name):

@@ -49,10 +49,11 @@ Kit p-well diode
    first carried a fixed 120 fF capacitor from X to VDD in its place. The
    drawn core now supplies the junction, which Magic extracts as 39.6 fF of
    capacitance (308 um2 of p-well) with no diode. Its leakage is estimated
-   by the ``junction`` testbench of signoff/ccsense_core.toml, which biases
-   the kit's pw2dn and ps2dn diodes at the drawn areas. At ff_hot it gives
-   0.20 nA for the p-well and 0.71 nA for the deep n-well, against 3 uA of
-   power-down current.
+   by the ``junction`` testbench of the core configuration, which holds the
+   drawn core in power-down with Y at 0.5 V and adds the kit's pw2dn and
+   ps2dn diodes at the drawn areas. At ff_hot it gives 0.37 nA for the
+   p-well and 0.71 nA for the deep n-well, beside 776 nA drawn by the core's
+   own devices, against 3 uA of power-down current.
 
 Long floor devices
    nfet_01v8 at W = 0.42 um, L = 20 um falls in a model bin that sinks about
@@ -220,6 +221,11 @@ Attempt 2
    50 uA at tt, so mean plus and minus 3 sigma reaches 7.4% and 3.7%. At
    ss_hot the sigma is 2.18% at 5 uA. A 3-sigma spread of 2% at 5 uA needs
    about 1000 um2 a PMOS, which would bring the D2 pole down to about 3 MHz.
+
+The same units, drawn and extracted, give 7.4% and 3.7% at 3 sigma at tt in
+``signoff run``. ``make mismatch`` on the extracted core gives 6.6 to 9.3%
+at 5 uA and 3.1 to 4.9% at 50 uA over the five corners, worst at ss_cold.
+No third attempt is made before the whole specification is built.
 
 Buffer
 ------

@@ -144,3 +144,142 @@ figures in *Corner crossings and mismatch*.
 Checked and found consistent in the first review: active current, power-down
 leakage at ff_hot, junction leakage on X, D2 and Z at 125 C, the buffer into
 1.1 pF from Rz, the start-up threshold margin and the CI time.
+
+Review of the first landing
+---------------------------
+
+The first landing was read as netlists and waveforms and run on the
+schematic at the five corners and four crossings. The cases below failed a
+designer's expectation. Figures marked extracted come from the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - serious
+     - Y held at -0.3 V through its 1 kohm source for 1 us, then returned
+       to 0.3 V. The core fell into its zero-current state and took 193 to
+       334 ns to settle (schematic), because MN1 dragged G down with Y and
+       the 0.3 uA floor kick alone had to lift it again. E rose toward the
+       rail meanwhile, so MN8 drew about 200 uA from Y and held it near
+       0.1 V after the return.
+     - A slew aid (MP31, MN30, MN32, MN33) drives G while it lags Y with MN1
+       cut off, and a weak long device from E to C (MN34) keeps E low. This
+       adds a loop, so the change was read by a reviewer who was given only
+       the requirements and the changed plan (cases A1 to A5).
+     - Project row ``recovery`` at every corner: 65 to 107 ns on the
+       schematic and 120 to 159 ns extracted, against 200 ns. The bench
+       also prints the Y current while Y is low (104 to 127 uA out of the
+       pin) and the overshoot of iZ.
+   * - L2
+     - moderate
+     - The bandwidth follows iX, since the D2 pole does. On the schematic it
+       was 5.0 to 12.5 MHz at vy 0.05 V and 10.5 to 26 MHz at vy 0.1 V.
+     - Nothing is added to D2 in the layout beyond the bank's own gates and
+       one lane. The extracted D2 carries 54 fF of wiring and junctions.
+     - ``bandwidth`` bench figures ``f3db_vy010_mhz`` and
+       ``f3db_vy005_mhz`` beside the row, extracted, at every corner (see
+       the README results).
+   * - L3
+     - moderate
+     - Wake-up at ss_cold. The Z current rises to about 12.6 uA within
+       20 ns, falls back to zero for about 30 ns and overshoots before it
+       settles.
+     - Cause found and recorded, no change. The first rise is the buffer
+       charging its input through Rz as its follower source comes up. The
+       dip is the Z cascode held off until VCP is released, about 40 ns
+       after D2 falls, while MP6 charges S6 to VDD. A faster release would
+       move the cascode bias or open a path through MP10 and MP11 in
+       power-down.
+     - ``wakeup`` row at every corner: 58 to 98 ns extracted. The design
+       notes keep the analysis.
+   * - L4
+     - moderate
+     - Magic extracts the p-well to deep n-well junction as capacitance
+       only (39.6 fF), with no diode and no leakage.
+     - The leakage is estimated from the kit's pw2dn and ps2dn diodes at the
+       drawn areas (308 um2 of p-well, 423 um2 of deep n-well), with the
+       drawn core in power-down: 0.37 nA and 0.71 nA at ff_hot, beside
+       776 nA drawn by the core's devices and 0.78 uA for the macro.
+     - ``junction`` bench of the core configuration, and the ``powerdown``
+       row at ff_hot.
+   * - L5
+     - minor
+     - The textbook was cited by its language only.
+     - The README cites the chapter by its title in translation, *CMOS
+       Current Conveyor* (Chapter 5), section 5.1, *CMOS CCII+ circuit*.
+       The copy held gives no title for the book itself.
+     - README.
+
+Review of the slew aid
+----------------------
+
+The reviewer worked from the requirements and the changed plan alone, with
+hand calculations and reduced decks of the kit's devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - A1
+     - moderate
+     - The plan claimed that MN30 sinks about twice the kick current at
+       MN1's gate-source voltage. The reduced deck gave a ratio of 0.86 to
+       0.92 at ss_hot (1.45 to 1.77 at tt, 2.3 to 3.45 at ff_cold), so with
+       Y held below ground the aid could turn on, and with 35 to 50 mV of
+       mismatch it stayed on.
+     - The claim is corrected. A half-size MP31 gave more margin but slowed
+       the extracted recovery to 209 to 256 ns, so MP31 stays a full kick
+       copy. With Y below ground at ss_hot the aid does conduct (MN32 at
+       +15 to +384 mV, 50 samples), which only lifts G early. At Y of 0 and
+       0.01 V it stays off.
+     - Project row ``aid_off``: MN32's gate-source voltage with 50 mismatch
+       samples at ss_hot and vy 0 and 0.01 V, mean plus 3 sigma at most
+       -150 mV (-409 mV extracted).
+   * - A2
+     - minor
+     - MN32's current has no limit. The reduced deck showed 33 to 77 uA and
+       an iX overshoot of 12 to 23% at ff_cold after the return, which
+       reaches OUT as a false peak for the comparator.
+     - Recorded, not changed. A current limit on MN32's drain would slow the
+       recovery, which has 41 ns of margin at its worst corner.
+     - The ``recovery`` bench prints ``overshoot_pct`` at every corner (see
+       the README results).
+   * - A3
+     - minor
+     - The recovery row returns Y to 0.3 V only. Returning to 0.05 V takes
+       270 to 430 ns in the reduced deck (283 ns at ss_cold and 393 ns at
+       ff_hot on the schematic), mostly the light-load response of the
+       core, since a plain step from 0 to 0.05 V already takes 122 to 197 ns.
+     - Recorded, not changed.
+     - Hand runs of the recovery bench with the return level changed; the
+       datasheet is to state it.
+   * - A4
+     - minor
+     - Below 0.05 V on Y the current out of Y is the kick plus MP31's copy,
+       about twice the kick.
+     - Recorded for the datasheet.
+     - The ``powerdown`` and ``active`` benches print the Y pin current.
+   * - A5
+     - minor
+     - With Y below ground MN34 holds E one threshold up, so MN8 sources
+       current into the replica and Y sits above -0.3 V.
+     - Recorded. The Y current below ground is a datasheet figure.
+     - The ``recovery`` bench prints the Y current while Y is low.
+
+The reviewer also checked, and found to hold: MN32's leakage into G when off
+(14 to 15 pA at ff_hot and ss_hot), no change to the offset, the transfer or
+the X resistance, the kick loop at vy 0.01 V, normal steps of Y at every
+corner (the aid does not fire), power-down with no DC path, wake-up, and Y
+above its range.

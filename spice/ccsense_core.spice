@@ -79,12 +79,13 @@ XMP18 K K VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.5
 XMP19 KICK K VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gain of one, the vy = 0.01 loop stays flat
 
 * slew aid
-* MN30 sees MN1's vgs and sinks up to twice the kick current, which MN1 always carries in a
-* steady state, so A stays at Y and MN32 is off. Only while G lags Y with MN1 cut off, as after Y
-* returns from below ground, does the kick copy lift A and MN32 drive G up.
-XMP31 A K VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of mp18, the kick current pulls a up
-XMN30 A KICK Y VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt, twice mn1 at the same vgs in 3 um2, so a stays fast
-XMN32 VDD A KICK VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 15 to 20 uA into g, vgs near -0.5 V and under 1 fA when idle
+* MN30 sees MN1's vgs and sinks more than the kick current, which MN1 carries in every steady
+* state with Y at 0 V or above, so A stays at Y and MN32 is off. Only while G lags Y with MN1 cut
+* off, as after Y returns from below ground, does the kick copy lift A and MN32 drive G up. With Y
+* held below ground at ss_hot MN30 falls short and the aid already conducts, which lifts G early.
+XMP31 A K VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of mp18, a half copy slowed recovery past 200 ns
+XMN30 A KICK Y VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt, 0.9 to 3.5 times mn1 at the same vgs in 3 um2, so a stays fast
+XMN32 VDD A KICK VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tens of uA into g while a is up, vgs near -0.5 V when idle
 
 * power-down
 * S4, S5 and S6 are held at VDD too. Left floating they sit low in power-down, and their rise at

@@ -14,8 +14,9 @@ SWEEPS = {
     "crossings": {
         "config": "sweeps/crossings.toml",
         "corners_from": "sweeps/crossings.toml",
-        "benches": ["function", "transfer", "bandwidth", "offset", "wakeup", "stability", "startup"],
-        "rows": ["function", "transfer", "transfer_fine", "bandwidth", "offset", "wakeup", "stability", "startup"],
+        "benches": ["function", "transfer", "bandwidth", "offset", "wakeup", "stability", "startup", "recovery"],
+        "rows": ["function", "transfer", "transfer_fine", "bandwidth", "offset", "wakeup", "stability", "startup",
+                 "recovery"],
         "options": [],
     },
     "mismatch": {
@@ -206,10 +207,10 @@ corners do not hold. They are defined in ``sweeps/crossings.toml``, which includ
 {table(["Corner", "Process", "VDD", "Temperature", "Resistors, capacitors"], corner_rows)}
 
 The function testbench exercises bias, core and buffer together. The bias block is further shown by
-wakeup (enable and kick) and startup (supply ramp), the core by transfer, offset and stability, and
-the buffer by bandwidth. Every figure is one nominal run at the row's vy, except offset, which is
-the worst of mean plus and minus 3 sigma over {SAMPLES} mismatch samples at vy 0.05 and 0.5 V, as in
-its row.
+wakeup (enable and kick) and startup (supply ramp), the core by transfer, offset, stability and
+recovery (Y held below ground), and the buffer by bandwidth. Every figure is one nominal run at the
+row's vy, except offset, which is the worst of mean plus and minus 3 sigma over {SAMPLES} mismatch
+samples at vy 0.05 and 0.5 V, as in its row.
 
 {table(["Row", "Limit", *records], figure_rows)}
 

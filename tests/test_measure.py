@@ -217,7 +217,28 @@ def test_recovery_counts_from_the_return_edge(tau, tmp_path):
     write_recovery(table, tau)
     figures = measure.bench_recovery(str(table))
     assert figures["settle_ns"] == pytest.approx(5 + tau * 1e9 * math.log(100), rel=0.02)
+    assert figures["overshoot_pct"] == 0.0
     assert figures["iy_ua"] == pytest.approx(-150, rel=1e-3)
+
+
+@pytest.mark.parametrize("bump", [0.05, 0.2])
+def test_overshoot_of_known_bump(bump):
+    t = np.linspace(0, 1e-6, 2001)
+    y = 30e-6 * (1 - np.exp(-t / 10e-9)) + 30e-6 * bump * np.exp(-((t - 100e-9) / 20e-9) ** 2)
+    assert measure.overshoot_pct(t, y, 0.0) == pytest.approx(100 * bump, rel=0.05)
+
+
+def test_overshoot_of_rising_steps_is_zero():
+    t = np.linspace(0, 1e-6, 2001)
+    assert measure.overshoot_pct(t, 30e-6 * (1 - np.exp(-t / 10e-9)), 0.0) == 0.0
+    assert measure.overshoot_pct(t, 30e-6 * (1 - 1.5 * np.exp(-t / 10e-9)), 0.0) == 0.0
+
+
+def test_overshoot_counts_only_after_the_start():
+    t = np.linspace(0, 1e-6, 2001)
+    y = np.where(t < 200e-9, 60e-6, 30e-6)
+    assert measure.overshoot_pct(t, y, 300e-9) == 0.0
+    assert measure.overshoot_pct(t, y, 100e-9) == pytest.approx(100)
 
 
 def test_recovery_with_edges_in_the_wrong_order_fails(tmp_path):

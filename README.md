@@ -22,29 +22,69 @@ Y (0.05-0.5 V, 1 kohm) ------->|  ccsense_core    |--Z->| ccsense_buffer |---> O
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads, no layout), simulated in ngspice with `signoff sim signoff/ccsense.toml BENCH --corner CORNER` on the netlists of this revision. Corners: tt is 1.8 V and 27 C; ss_cold and ss_hot are 1.7 V at -40 and 125 C with resistors and capacitors high; ff_hot and ff_cold are 1.9 V at 125 and -40 C with both low. Offset figures are the worst of mean plus and minus 3 sigma over 50 mismatch samples at vy 0.05 and 0.5 V.
+The conveyor core is drawn (layout/ccsense_core.tcl) and signed off on its extracted netlist, and the bias and buffer blocks are schematics with estimated wire loads. Each figure below comes from ngspice runs of this revision, made with `signoff sim signoff/ccsense.toml BENCH --corner CORNER`, once with `--schematic` (every block from its schematic, the core without wire loads) and once as signed off (the core extracted by Magic with its capacitance, the other blocks from their schematics). Corners: tt is 1.8 V and 27 C; ss_cold and ss_hot are 1.7 V at -40 and 125 C with resistors and capacitors high; ff_hot and ff_cold are 1.9 V at 125 and -40 C with both low. Offset figures are the worst of mean plus and minus 3 sigma over 50 mismatch samples at vy 0.05 and 0.5 V, from `make mismatch`.
+
+### Extracted core
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
 | function, misses | 0 | 0 | 0 | 0 | 0 | 0 |
 | transfer, worst \|iZ/iX - 1\| from 5 to 50 uA (%) | 2 | 0.39 | 0.65 | 0.46 | 0.79 | 0.34 |
-| bandwidth, Y source to OUT, vy 0.3 V (MHz) | at least 20 | 40.7 | 49.6 | 31.8 | 28.9 | 48.9 |
-| offset, Vx - Vy, 3 sigma (mV) | 10 | 5.6 | -7.2 | 6.5 | 7.8 | 5.5 |
-| wakeup, to 1% of iZ (ns) | 200 | 56 | 82 | 70 | 55 | 52 |
-| wakeup_rearm, after a 5 ns low pulse on EN (ns) | 200 | 51 | 56 | 54 | 55 | 50 |
-| stability, peaking at vy 0.01, 0.05 and 0.5 V (dB) | 1 | 0 | 0 | 0 | 0 | 0 |
+| core_transfer, drawn core alone (%) | 2 | 0.39 | 0.65 | 0.46 | 0.79 | 0.34 |
+| bandwidth, Y source to OUT, vy 0.3 V (MHz) | at least 20 | 37.9 | 48.1 | 29.6 | 27.9 | 45.6 |
+| offset, Vx - Vy, 3 sigma (mV) | 10 | 5.8 | -6.9 | 6.5 | 7.9 | 5.7 |
+| wakeup, to 1% of iZ (ns) | 200 | 69 | 98 | 82 | 60 | 58 |
+| wakeup_rearm, after a 5 ns low pulse on EN (ns) | 200 | 54 | 58 | 56 | 57 | 53 |
+| recovery, after 1 us of Y at -0.3 V (ns) | 200 | 140 | 151 | 159 | 151 | 120 |
+| stability, peaking at vy 0.01, 0.05 and 0.5 V (dB) | 1 | 0 | 0 | 0 | 0 | 0.04 |
 | startup, \|Vx - Vy\| after a 10 us supply ramp (mV) | 10 | 2.9 | 4.3 | 3.5 | 5.1 | 2.9 |
+| aid_off, MN32 gate-source voltage at vy 0 and 0.01 V, 3 sigma (mV) | at most -150 at ss_hot | | | -409 | | |
 | powerdown, supply current with EN low (uA) | 3 at ff_hot | | | | 0.78 | |
 | active, supply current at vy 0.5 V (mA) | 0.6 at tt | 0.33 | | | | |
-| transfer_mismatch, iZ/iX - 1 at 5 uA, 3 sigma (%) | 2 | 7.4 (unmet) | | | | |
-| transfer_mismatch_50, iZ/iX - 1 at 50 uA, 3 sigma (%) | 2 | 3.7 (unmet) | | | | |
-| xres, stretch, \|rx\| at 1 kHz from 5 to 50 uA (ohm) | 20 | 194 | 143 | 243 | 331 | 171 |
+| transfer_mismatch, iZ/iX - 1 at 5 uA, 3 sigma (%) | 2 | 7.4 (unmet) | 9.3 (unmet) | 6.6 (unmet) | 6.7 (unmet) | 8.4 (unmet) |
+| transfer_mismatch_50, iZ/iX - 1 at 50 uA, 3 sigma (%) | 2 | 3.7 (unmet) | 4.9 (unmet) | 3.4 (unmet) | 3.1 (unmet) | 4.0 (unmet) |
+| xres, stretch, \|rx\| at 1 kHz from 5 to 50 uA (ohm) | 20 | 184 | 143 | 235 | 299 | 157 |
 | transfer_fine, stretch (%) | 0.5 | 0.39 | 0.65 | 0.46 | 0.79 | 0.34 |
 | model_bandwidth (%) | 10 at tt | not built | | | | |
 
-Blank cells are corners that the row does not name. `signoff run` draws its mismatch samples at tt only. The offset figures at the other corners come from `signoff sim --corner` runs with the same 50 samples, and the two mismatch rows of the transfer were run at tt alone. The stretch rows gate nothing. The X resistance is measured with Y held only by its 1 kohm source. OUT sits 0.49 V (ff_hot, vy 0.05 V) to 1.10 V (ss_cold, vy 0.5 V) above ground, so the comparator's reference must track the level shift of the buffer.
+Testbench figures beside the rows, extracted core:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| bandwidth at vy 0.1 V (MHz) | 16.4 | 21.9 | 11.2 | 11.7 | 22.2 |
+| bandwidth at vy 0.05 V (MHz) | 7.8 | 10.1 | 5.0 | 5.7 | 11.5 |
+| overshoot of iZ after Y returns from -0.3 V (%) | 6.7 | 14.6 | 1.1 | 0.0 | 9.6 |
+| current out of Y while Y is held at -0.3 V (uA) | 114 | 126 | 105 | 105 | 122 |
+| p-well and deep n-well junction leakage in power-down (nA) | 0.006 | 0.006 | 1.2 | 1.1 | 0.005 |
+
+### Schematic
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| function, misses | 0 | 0 | 0 | 0 | 0 | 0 |
+| transfer (%) | 2 | 0.39 | 0.65 | 0.46 | 0.79 | 0.34 |
+| bandwidth, vy 0.3 V (MHz) | at least 20 | 35.3 | 39.6 | 27.7 | 26.7 | 42.6 |
+| offset, 3 sigma (mV) | 10 | 5.6 | -7.2 | 6.5 | 7.8 | 5.5 |
+| wakeup (ns) | 200 | 58 | 83 | 65 | 57 | 54 |
+| wakeup_rearm (ns) | 200 | 54 | 58 | 57 | 57 | 52 |
+| recovery (ns) | 200 | 82 | 85 | 107 | 98 | 65 |
+| stability (dB) | 1 | 0 | 0 | 0 | 0 | 0 |
+| startup (mV) | 10 | 2.9 | 4.3 | 3.5 | 5.1 | 2.9 |
+| powerdown (uA) | 3 at ff_hot | | | | 0.78 | |
+| active (mA) | 0.6 at tt | 0.33 | | | | |
+| transfer_mismatch, 3 sigma (%) | 2 | 7.5 (unmet) | 9.4 (unmet) | 6.6 (unmet) | 6.9 (unmet) | 8.5 (unmet) |
+| transfer_mismatch_50, 3 sigma (%) | 2 | 3.7 (unmet) | 4.9 (unmet) | 3.4 (unmet) | 3.2 (unmet) | 4.0 (unmet) |
+| xres, stretch (ohm) | 20 | 184 | 143 | 235 | 299 | 157 |
+
+The schematic offset and transfer_mismatch figures come from `make mismatch SWEEP_OPTIONS=--schematic`. Blank cells are corners that the row does not name. `signoff run` draws its mismatch samples at tt (aid_off at ss_hot), and `make mismatch` draws the same 50 samples at every corner. The stretch rows gate nothing. The X resistance is measured with Y held only by its 1 kohm source. OUT sits 0.49 V (ff_hot, vy 0.05 V) to 1.10 V (ss_cold, vy 0.5 V) above ground, so the comparator's reference must track the level shift of the buffer. The crossings of the specification's ranges that the corners do not hold, and the mismatch at every corner, are kept in *Corner crossings and mismatch*, where every row is met at the crossings on the extracted core.
 
 Every row not yet met and every part not yet built stands in `signoff/pending`, which CI prints.
+
+## Drawn core
+
+![ccsense_core layout](doc/ccsense_core_layout.png)
+
+The core is one Magic script that places the kit's device generators in rows and joins them with straight metal lanes and straps, 5482 um2 in all. MN1 and MN2 form a common-centroid pair (ABBAABBA) beside MN9, with dummies, in one p-well tied to X inside a deep n-well on VDD. MP3, MP4 and MP6 share a common centroid in one n-well with the other PMOS units, every unit with the same orientation, and dummies close both ends. Each cascode group sits in an n-well tied to its own source, and every well and substrate group is closed by a tap ring. `signoff run signoff/ccsense_core.toml` judges it alone: DRC in the kit's KLayout deck and Magic's rules, LVS in netgen, and the core_transfer row with the bias and buffer schematics around it. The extracted D2 carries 54 fF, Z 16 fF, X 66 fF (with 40 fF of p-well junction) and KICK 48 fF.
 
 ## Ports
 
@@ -57,31 +97,35 @@ Every row not yet met and every part not yet built stands in `signoff/pending`, 
 | Y | input | 0.05 to 0.5 V | replica voltage, from a 1 kohm source |
 | OUT | output | 0.49 to 1.10 V | Vz plus one source-gate drop, into 1 pF; held at VSS in power-down |
 
-| Block | Netlist | Ports |
-|---|---|---|
-| ccsense | spice/ccsense.spice | VDD VSS EN IREF Y OUT |
-| ccsense_core | spice/ccsense_core.spice | VDD VSS Y X Z NB ENI ENB KICK |
-| ccsense_bias | spice/ccsense_bias.spice | VDD VSS EN IREF NB PB ENI ENB KICK |
-| ccsense_buffer | spice/ccsense_buffer.spice | VDD VSS IN OUT PB ENB |
+| Block | Netlist | Layout | Ports |
+|---|---|---|---|
+| ccsense | spice/ccsense.spice | none | VDD VSS EN IREF Y OUT |
+| ccsense_core | spice/ccsense_core.spice | layout/ccsense_core.tcl | VDD VSS Y X Z NB ENI ENB KICK |
+| ccsense_bias | spice/ccsense_bias.spice | none | VDD VSS EN IREF NB PB ENI ENB KICK |
+| ccsense_buffer | spice/ccsense_buffer.spice | none | VDD VSS IN OUT PB ENB |
 
-The top level holds Rx, Rz and the wire-load estimates of its nets. Rx is two Rz units of res_high_po in series, so Rz/Rx holds over process and temperature. KICK is the core's follower gate node, into which the bias block's one-shot injects at least 20 uA for about 40 ns after each rising edge of EN.
+The top level holds Rx, Rz and the wire-load estimates of its nets. Rx is two Rz units of res_high_po in series, so Rz/Rx holds over process and temperature. KICK is the core's follower gate node, into which the bias block's one-shot injects at least 20 uA for about 40 ns after each rising edge of EN. Inside the core a small proportional kick keeps the core alive at light load, and a slew aid drives KICK while it lags Y, as after Y returns from below ground.
 
 ## Use
+
+The layout of the core is built from its script into build/layout/ccsense_core.gds, which every simulation of the macro then extracts:
+
+    make layout
 
 The main job runs the whole macro at the typical corner through every testbench and prints its figures:
 
     make tt
 
-The tests (the measurement tests in pytest, then `signoff run` on each configuration in `signoff/`, then the pending list) run with:
+The tests (the measurement tests in pytest, the layout, then `signoff run` on each configuration in `signoff/`, then the pending list) run with:
 
     make test
 
-`.ci/run` installs the Python packages into `build/venv` and runs `make test`. A single testbench at one corner runs with `make sim BENCH=wakeup CORNER=ss_cold`.
+`.ci/run` installs the Python packages into `build/venv` and runs `make test`. A single testbench at one corner runs with `make sim BENCH=wakeup CORNER=ss_cold`. Two sweeps run outside CI and rewrite their sections of *Corner crossings and mismatch*: `make crossings` (the four crossings, about 2 minutes) and `make mismatch` (50 samples at every corner, about 10 minutes on 3 cores). `make layout-png` redraws the picture of the core.
 
 ## Tools
 
-The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool, which runs the testbenches at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and the macro is not signed off.
+The project needs ngspice 45, Magic 8.3, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy and pytest (and KLayout's Python module for the picture of the layout), and `signoff`, the project's sign-off tool, which runs the testbenches at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and the macro is not signed off.
 
 ## Documents
 
-The design review (`doc/design_review.rst`) keeps the faults found in the plan with the rows that cover them. The design notes (`doc/design_notes.rst`) keep each design failure met so far with its cause and fix, the budgets that are missed, and the recorded attempts at the transfer under mismatch. The technique comes from the textbook chapter *CMOS Current Conveyor* (Chapter 5, in Turkish), section 5.1, *CMOS CCII+ circuit*.
+*Design review* keeps the faults found in the plan, in the first landing and in the slew aid, with the rows and runs that cover them. *Design notes* keep each design failure met so far with its cause and fix, the budgets that are missed, and the recorded attempts at the transfer under mismatch. *Corner crossings and mismatch* holds the sweeps outside CI. All three are in doc/. The technique comes from the textbook chapter *CMOS Current Conveyor* (Chapter 5, in Turkish), section 5.1, *CMOS CCII+ circuit*.
