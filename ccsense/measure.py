@@ -125,6 +125,17 @@ def rising_edges(t, v, threshold):
     return edges
 
 
+def final_value(t, y, start, tail, name):
+    """Mask of the last ``tail`` share of the record after start, and the mean of y there."""
+    if start >= t[-1]:
+        raise MeasureError(f"{name}: start lies past the record")
+    last = t >= t[-1] - tail * (t[-1] - start)
+    final = float(np.mean(y[last]))
+    if final == 0:
+        raise MeasureError(f"{name}: final value is zero")
+    return last, final
+
+
 def settle_time(t, y, start, tolerance=0.01, tail=0.1):
     """Time from start until y stays within tolerance of its final value.
 
@@ -133,12 +144,7 @@ def settle_time(t, y, start, tolerance=0.01, tail=0.1):
     """
     t = np.asarray(t, dtype=float)
     y = np.asarray(y, dtype=float)
-    if start >= t[-1]:
-        raise MeasureError("settle: start lies past the record")
-    last = t >= t[-1] - tail * (t[-1] - start)
-    final = float(np.mean(y[last]))
-    if final == 0:
-        raise MeasureError("settle: final value is zero")
+    last, final = final_value(t, y, start, tail, "settle")
     outside = np.abs(y - final) > tolerance * abs(final)
     if np.any(outside[last]):
         raise MeasureError("settle: still moving at the end of the record")
@@ -153,11 +159,7 @@ def overshoot_pct(t, y, start, tail=0.1):
     """Peak of y after start above its final value, in % of the final value (0 when it never passes it)."""
     t = np.asarray(t, dtype=float)
     y = np.asarray(y, dtype=float)
-    if start >= t[-1]:
-        raise MeasureError("overshoot: start lies past the record")
-    final = float(np.mean(y[t >= t[-1] - tail * (t[-1] - start)]))
-    if final == 0:
-        raise MeasureError("overshoot: final value is zero")
+    final = final_value(t, y, start, tail, "overshoot")[1]
     peak = float(np.max(y[t >= start] / final))
     return max(0.0, 100 * (peak - 1))
 
