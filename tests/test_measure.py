@@ -64,6 +64,14 @@ def test_transfer_sweep_starting_above_5ua_fails():
         measure.transfer_errors(ix, ix)
 
 
+def write_table(path, names, columns):
+    """A table in the form that wrdata writes: vector names, then one row per point."""
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" " + " ".join(f"{value:.10e}" for value in row) + "\n")
+
+
 # frequency response
 
 def single_pole(pole):
@@ -97,10 +105,7 @@ def test_bandwidth_figures_follow_their_columns(tmp_path):
     freq, main = single_pole(30e6)
     columns = [main, single_pole(40e6)[1], single_pole(12e6)[1], single_pole(6e6)[1]]
     table = tmp_path / "bandwidth.dat"
-    with open(table, "w") as handle:
-        handle.write(" frequency hout hz hout_010 hout_005\n")
-        for row in zip(freq, *columns):
-            handle.write(" " + " ".join(f"{value:.10e}" for value in row) + "\n")
+    write_table(table, ["frequency", "hout", "hz", "hout_010", "hout_005"], [freq, *columns])
     figures = measure.bench_bandwidth(str(table))
     assert figures["f3db_mhz"] == pytest.approx(30, rel=0.01)
     assert figures["f3db_z_mhz"] == pytest.approx(40, rel=0.01)
@@ -111,10 +116,7 @@ def test_bandwidth_figures_follow_their_columns(tmp_path):
 def test_bandwidth_without_low_input_columns_fails(tmp_path):
     freq, mag = single_pole(30e6)
     table = tmp_path / "bandwidth.dat"
-    with open(table, "w") as handle:
-        handle.write(" frequency hout hz\n")
-        for row in zip(freq, mag, mag):
-            handle.write(" " + " ".join(f"{value:.10e}" for value in row) + "\n")
+    write_table(table, ["frequency", "hout", "hz"], [freq, mag, mag])
     with pytest.raises(MeasureError, match="missing columns"):
         measure.bench_bandwidth(str(table))
 
@@ -187,10 +189,7 @@ def test_supply_current_keeps_its_sign(current, tmp_path):
     t = np.linspace(0, 2e-6, 201)
     idd = np.where(t < 0.2e-6, 5 * current, current)
     table = tmp_path / "supply.dat"
-    with open(table, "w") as handle:
-        handle.write(" time idd iy\n")
-        for row in zip(t, idd, np.full_like(t, 0.5e-6)):
-            handle.write(" ".join(f"{value:.8e}" for value in row) + "\n")
+    write_table(table, ["time", "idd", "iy"], [t, idd, np.full_like(t, 0.5e-6)])
     figures = measure.bench_supply(str(table), 1e3, "idd_ma")
     assert figures["idd_ma"] == pytest.approx(current * 1e3)
     assert figures["iy_ua"] == pytest.approx(0.5)
@@ -205,10 +204,7 @@ def write_recovery(path, tau, iy_low=-150e-6, rise_first=False):
     iz = np.where(t < 2020e-9, 0.0, 30e-6 * (1 - np.exp(-(t - 2020e-9) / tau)))
     iz = np.where(t < 1000e-9, 30e-6, iz)
     iy = np.where((t > 1010e-9) & (t < 2010e-9), iy_low, 0.0)
-    with open(path, "w") as handle:
-        handle.write(" time vsrc iy iz\n")
-        for row in zip(t, source, iy, iz):
-            handle.write(" " + " ".join(f"{value:.10e}" for value in row) + "\n")
+    write_table(path, ["time", "vsrc", "iy", "iz"], [t, source, iy, iz])
 
 
 @pytest.mark.parametrize("tau", [10e-9, 20e-9])
