@@ -12,13 +12,14 @@ cload out 0 1p
 xdut vdd 0 en iref y out ccsense
 
 .control
-save v(en) v(vdd) @r.xdut.xrz.rbody[i]
+save v(en) v(vdd) v(out) @r.xdut.xrz.rbody[i]
 tran 0.2n 1.1u 0 0.5n
 let iz = @r.xdut.xrz.rbody[i]
 let en = v(en)
 let vdd = v(vdd)
+let out = v(out)
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup.dat en iz vdd
+wrdata wakeup.dat en iz vdd out
 .endc
 .end

@@ -285,29 +285,47 @@ def bench_wakeup(path, edge_index=0):
     return {"settle_ns": settle_time(data["time"], data["iz"], start) * 1e9}
 
 
+def excursion(t, source, name, upward):
+    """Return edge of one excursion of the Y source away from its level, and the window it is held for."""
+    low, high = float(np.min(source)), float(np.max(source))
+    if high - low < 0.1:
+        raise MeasureError(f"{name}: Y source moves by {high - low:.3g} V only")
+
+    threshold = 0.5 * (low + high)
+    rises = rising_edges(t, source, threshold)
+    falls = rising_edges(t, -source, -threshold)
+    away, back = (rises, falls) if upward else (falls, rises)
+    if len(away) != 1 or len(back) != 1 or away[0] >= back[0]:
+        raise MeasureError(f"{name}: {len(away)} Y edges away and {len(back)} back, wanted one of each in that order")
+
+    level = high if upward else low
+    held = np.nonzero(np.abs(source - level) <= 0.01 * (high - low))[0]
+    return back[0], t[held[0]], t[held[-1]]
+
+
 def bench_recovery(path):
     """Settling of the Z current after Y returns from below ground, and the Y current while low."""
     data = read_table(path, ["time", "vsrc", "iy", "iz"])
     t = data["time"]
-    source = data["vsrc"]
-    low, high = float(np.min(source)), float(np.max(source))
-    if high - low < 0.1:
-        raise MeasureError(f"recovery: Y source moves by {high - low:.3g} V only")
-
-    threshold = 0.5 * (low + high)
-    returns = rising_edges(t, source, threshold)
-    falls = rising_edges(t, -source, -threshold)
-    if len(returns) != 1 or len(falls) != 1 or falls[0] >= returns[0]:
-        raise MeasureError(
-            f"recovery: {len(falls)} falling and {len(returns)} rising Y edges, wanted one of each in that order"
-        )
-
-    held = np.nonzero(source <= low + 0.01 * (high - low))[0]
-    iy = window_mean(t, data["iy"], t[held[0]], t[held[-1]])
+    back, begin, end = excursion(t, data["vsrc"], "recovery", upward=False)
     return {
-        "settle_ns": settle_time(t, data["iz"], returns[0]) * 1e9,
-        "overshoot_pct": overshoot_pct(t, data["iz"], returns[0]),
-        "iy_ua": iy * 1e6,
+        "settle_ns": settle_time(t, data["iz"], back) * 1e9,
+        "overshoot_pct": overshoot_pct(t, data["iz"], back),
+        "iy_ua": window_mean(t, data["iy"], begin, end) * 1e6,
+    }
+
+
+def bench_overrange(path):
+    """Y, OUT and the currents while Y is held at the supply, and the settling of iZ after it returns."""
+    data = read_table(path, ["time", "vsrc", "vpin", "out", "iy", "iz"])
+    t = data["time"]
+    back, begin, end = excursion(t, data["vsrc"], "overrange", upward=True)
+    return {
+        "settle_ns": settle_time(t, data["iz"], back) * 1e9,
+        "iy_ua": window_mean(t, data["iy"], begin, end) * 1e6,
+        "iz_ua": window_mean(t, data["iz"], begin, end) * 1e6,
+        "y_v": window_mean(t, data["vpin"], begin, end),
+        "out_v": window_mean(t, data["out"], begin, end),
     }
 
 
@@ -318,6 +336,31 @@ def bench_supply(path, scale, name):
     idd = window_mean(data["time"], data["idd"], begin, end)
     iy = window_mean(data["time"], data["iy"], begin, end)
     return {name: idd * scale, "iy_ua": iy * 1e6}
+
+
+def gain_at_db(freq, mag, target):
+    """20 log10 of mag at target, interpolated in log frequency and log magnitude."""
+    freq = np.asarray(freq, dtype=float)
+    mag = np.asarray(mag, dtype=float)
+    if len(freq) < 2 or len(freq) != len(mag):
+        raise MeasureError("gain: no usable response")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("gain: frequencies not ascending")
+    if not (freq[0] <= target <= freq[-1]):
+        raise MeasureError(f"gain: {target:g} Hz lies outside {freq[0]:g} to {freq[-1]:g} Hz")
+    if np.any(mag <= 0):
+        raise MeasureError("gain: zero magnitude")
+    level = np.interp(math.log(target), np.log(freq), np.log10(mag))
+    return 20 * float(level)
+
+
+def bench_supply_rejection(path):
+    data = read_table(path, ["frequency", "hout", "hz"])
+    figures = {}
+    for node in ("out", "z"):
+        for label, target in (("1mhz", 1e6), ("10mhz", 10e6)):
+            figures[f"psrr_{node}_{label}_db"] = gain_at_db(data["frequency"], data[f"h{node}"], target)
+    return figures
 
 
 def plateau_ends(t, source, least=50e-9):
@@ -359,6 +402,45 @@ def bench_function(path):
     return result
 
 
+def bench_noref(path, band=0.05):
+    """OUT, the X and Z currents and the supply current over a staircase on Y with IREF open.
+
+    The macro must hold OUT at VDD. The gap is VDD - OUT at the end of the plateau where it
+    is largest either way. The hold time runs from the enable edge until OUT stays no more
+    than ``band`` below the VDD pin, and a record that ends further below fails. OUT may pass
+    above VDD for a moment when Y steps, which still reads as a high current.
+    """
+    columns = ["time", "en", "vsrc", "vdd", "out", "vz", "ix", "iz", "idd"]
+    data = read_table(path, columns)
+    t = data["time"]
+    edges = rising_edges(t, data["en"], 0.5 * float(np.max(data["vdd"])))
+    if len(edges) != 1:
+        raise MeasureError(f"noref: {len(edges)} enable edges, wanted one")
+    stairs = plateau_ends(t, data["vsrc"])
+    if len(stairs) < 4:
+        raise MeasureError(f"noref: {len(stairs)} plateaus found in the staircase")
+
+    figures = {}
+    gaps = []
+    for number, (_, end) in enumerate(stairs):
+        vdd = value_at(t, data["vdd"], end)
+        out = value_at(t, data["out"], end)
+        gaps.append(vdd - out)
+        figures[f"out_{number}_v"] = out
+        figures[f"ix_{number}_ua"] = value_at(t, data["ix"], end) * 1e6
+        figures[f"iz_{number}_ua"] = value_at(t, data["iz"], end) * 1e6
+        figures[f"idd_{number}_ua"] = window_mean(t, data["idd"], end - 200e-9, end) * 1e6
+
+    below = data["vdd"] - data["out"] > band
+    if below[-1]:
+        raise MeasureError(f"noref: OUT ends {gaps[-1] * 1e3:.0f} mV below VDD, more than {band * 1e3:g} mV")
+    after = np.nonzero(below & (t >= edges[0]))[0]
+    hold = 0.0 if len(after) == 0 else float(t[after[-1] + 1] - edges[0])
+    figures["out_gap_mv"] = max(gaps, key=abs) * 1e3
+    figures["hold_ns"] = hold * 1e9
+    return figures
+
+
 def bench_xres(path):
     data = read_table(path, ["ix", "rx", "rx_hf"])
     low_frequency = worst_over_range(data["ix"], data["rx"], 5e-6, 50e-6, "xres")[0]
@@ -378,7 +460,10 @@ READERS = {
     "active": lambda path: bench_supply(path, 1e3, "idd_ma"),
     "function": bench_function,
     "recovery": bench_recovery,
+    "overrange": bench_overrange,
     "xres": bench_xres,
+    "supply": bench_supply_rejection,
+    "noref": bench_noref,
 }
 
 

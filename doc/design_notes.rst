@@ -202,10 +202,10 @@ These figures meet their rows but not the budgets that keep margin.
   with 31.8 MHz).
 - The core draws about 4.5 iX (budget 3 iX plus the compensation), so the
   macro takes 0.33 mA at tt against the 0.35 mA budget.
-- In the bias block one PB unit sources 9.32 uA at ss_cold (-6.8%), since
-  PB sits at 0.27 V and the NMOS copy runs at 0.26 V of Vds against 0.89 V
-  in the reference. NB and PB settle to 1% in 45 to 59 ns after enable
-  against 40 ns in the wake-up budget.
+- In the bias block one PB unit sources 9.8 uA at ss_cold (-2%), with the
+  lvt PB diode holding PB at 0.67 V (see *Supply ripple through the PB line* under
+  Buffer). NB and PB settle to 1% in 45 to 59 ns after enable against 40 ns
+  in the wake-up budget.
 
 Transfer under mismatch
 -----------------------
@@ -225,7 +225,20 @@ Attempt 2
 The same units, drawn and extracted, give 7.4% and 3.7% at 3 sigma at tt in
 ``signoff run``. ``make mismatch`` on the extracted core gives 6.6 to 9.3%
 at 5 uA and 3.1 to 4.9% at 50 uA over the five corners, worst at ss_cold.
-No third attempt is made before the whole specification is built.
+
+Attempt 3
+   Every PMOS unit of the bank at L = 3.2 um (128 um2), on the schematic
+   with 50 mismatch samples of the transfer testbench: sigma 1.24% at 5 uA
+   and 0.47% at 50 uA at tt, so 3.7% and 1.6% at 3 sigma (3.4% and 1.5% at
+   ss_hot). The spread halves, since the area doubles and gm/I falls, but
+   D2 carries twice the gate capacitance. The bandwidth at vy 0.3 V falls to
+   11.2 MHz at tt and 8.9 MHz at ss_hot, against the 20 MHz row, so the
+   change was not kept.
+
+With the bandwidth row binding, the untrimmed Z mirror cannot reach 2% at
+3 sigma at 5 uA, and reaches it at 50 uA only by losing the bandwidth. Both
+rows stay unmet with the attempt 2 units. A trimmed mirror belongs with the
+programmable gain of the later ECCII work.
 
 Buffer
 ------
@@ -259,3 +272,221 @@ Input capacitance
    With 60 and 120 um devices the input capacitance at 150 MHz was 184 fF at
    ss_hot, which put the Rz pole at 145 MHz. The 50 and 100 um devices give
    163 MHz.
+
+Supply ripple through the PB line
+   The supply testbench (``signoff sim signoff/ccsense.toml supply``,
+   extracted core) put the ripple at OUT at -24.9 dB of the ripple at the
+   VDD pin at 1 MHz at ss_cold and -29.4 dB at ss_hot, against -43.3 and
+   -50.7 dB at Z. The PB diode was a pfet_01v8, which needs 1.43 V at
+   10 uA at ss_cold, so PB sat at 0.27 V. The four NMOS copies that feed
+   the diode (Vdsat 0.23 V) then ran at the edge of saturation with 1.2 uS
+   each against 54 uS in the diode. PB follows 92% of the ripple, so the
+   diode current moved by 4.4 uA/V, the ten sources by 44 uA/V, and the
+   follower (0.93 mS) turned that into -26 dB at OUT. The sources' own
+   output conductance adds 4.3 uA/V (-47 dB). At ss_hot PB sat at 0.44 V
+   with 0.47 uS a copy (-30 dB by the same estimate). The n-well of the
+   sources and the gate-drain capacitance from PB to LEVEL stay below
+   -70 dB at 1 MHz, since PB follows VDD, and the drain bootstrap has no
+   terminal on VDD. A hand run with an ideal current source in place of the
+   copies gave -38.6 dB at ss_cold and -41.7 dB at ss_hot (schematic).
+
+   Hand runs of the supply testbench on the schematic at ss_cold compared
+   the ways to make the diode current independent of VDD:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - PB diode and sources
+        - 1 MHz (dB)
+        - 10 MHz (dB)
+        - Drawback
+      * - pfet_01v8, W = 2 um, L = 1 um (first landing)
+        - -25.0
+        - -19.9
+        -
+      * - pfet_01v8, W = 8 um, L = 1 um
+        - -34.0
+        - -22.8
+        - four times the gate load on PB
+      * - the same with an lvt NMOS cascode on the copies, gate on IREF
+        - -36.5
+        - -23.2
+        - copies in triode, 5% low
+      * - NMOS follower driving PB from the diode's drain
+        - -35.4
+        - -23.2
+        - a loop, which peaks by 8 dB near 200 MHz
+      * - pfet_01v8_lvt, W = 2 um, L = 1 um
+        - -32.9
+        - -23.2
+        - 1.1 uS a source
+      * - pfet_01v8_lvt, W = 4 um, L = 2 um
+        - -35.2
+        - -24.1
+        - 0.1 uA more power-down current at ff_hot
+
+   The PB diode and the ten sources are now pfet_01v8_lvt of W = 4 um,
+   L = 2 um. PB sits at 0.67 V at ss_cold, each copy carries 0.1 uS, and a
+   PB unit sources 9.8 uA there instead of 9.3 uA. Extracted, OUT/VDD is:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - 1 MHz, before (dB)
+        - 1 MHz, now (dB)
+        - 10 MHz, before (dB)
+        - 10 MHz, now (dB)
+      * - tt
+        - -35.7
+        - -39.2
+        - -31.0
+        - -33.9
+      * - ss_cold
+        - -24.9
+        - -35.4
+        - -20.7
+        - -25.8
+      * - ss_hot
+        - -29.4
+        - -37.4
+        - -26.9
+        - -33.1
+      * - ff_hot
+        - -37.1
+        - -38.4
+        - -30.6
+        - -32.9
+      * - ff_cold
+        - -38.8
+        - -40.1
+        - -33.4
+        - -34.5
+
+   At ss_cold most of the rest is the ripple of Z, -43.4 dB at 1 MHz and
+   -32.8 dB at 10 MHz, which comes from the core. On the schematic at tt
+   the figures went from -35.5 to -38.9 dB at 1 MHz and from -27.8 to
+   -30.1 dB at 10 MHz. The lvt sources leak more with PB at VDD, and the
+   power-down current at ff_hot rose from 0.78 to 0.89 uA. The bandwidth at
+   vy = 0.3 V rose by 0.1 to 1.2 MHz, wake-up and recovery moved by less
+   than 1.5 ns, and OUT now spans 0.50 to 1.10 V (0.49 to 1.10 V before).
+   With the stronger lift below (*Lift too weak*), ff_hot reads -37.9 dB at
+   1 MHz and -32.7 dB at 10 MHz, from ``make datasheet``.
+
+Outcome with IREF open
+   With IREF open and EN high (``noref`` testbench, extracted core), the PB
+   diode carries only leakage and the buffer has no current. OUT sat at 0.02
+   to 0.38 V, different at every corner and plateau of Y and below the
+   range, so the comparator would read no current and leave the switch on.
+   In power-down OUT is held at VSS so that the comparator reads zero
+   current, which is harmless while the regulator is off. With the
+   reference missing the regulator may still switch, and in a peak-current
+   loop the safe reading is one above every valid reading, which ends each
+   on-time at the comparator. OUT is therefore held at VDD, and the
+   comparator must read an input at VDD as above its reference.
+
+   A half-unit copy of the PB current (xsense) is compared with a weak sink
+   of four nfet_01v8 of L = 16 um in series with their gates on VDD, which
+   draws 0.6 to 1.9 uA over the corners. While PB carries its current,
+   DETECT sits 30 to 80 mV below VDD. Without it, the sink pulls DETECT
+   low, xreturn opens the return of the follower's drain bootstrap, and
+   xlift0 and xlift1 (gated by ENB and DETECT) lift OUT. DETECT falls once
+   the PB diode carries less than 1.2 to 3.8 uA, depending on the corner.
+   The detector loads only PB, never IREF. With xreturn at W = 4 um its
+   20 mV raised the OUT gain error at ff_hot from 3.0 to 3.6%, because the
+   bootstrap cascode has little Vsd there, so it is 20 um wide (3.2%).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - OUT from VDD, worst plateau (mV)
+        - OUT within 50 mV of VDD after enable (ns)
+        - Supply current at vy = 0.5 V (uA)
+      * - tt
+        - -0.06
+        - 649
+        - 211
+      * - ss_cold
+        - -0.93
+        - 866
+        - 184
+      * - ss_hot
+        - 0.07
+        - 817
+        - 177
+      * - ff_hot
+        - 0.06
+        - 401
+        - 238
+      * - ff_cold
+        - -0.01
+        - 506
+        - 253
+
+   The staircase on Y is 0, 0.05, 0.3 and 0.5 V. The core starts on its own
+   only where Y is high enough (at ss_cold it stays at zero current up to
+   0.3 V), which does not change OUT. While PB settles after a normal
+   enable, the lift acts for about 30 ns, and OUT rises to at most 0.98 V
+   (ff_cold, vy = 0, function testbench) before it settles, within the
+   wake-up time during which Z has no defined value. The wake-up row did
+   not move, the sink adds 0.6 to 1.9 uA to the active current, and the
+   power-down current rose by less than 0.01 uA.
+
+Lift too weak
+   The first lift pair (W = 0.42 um, L = 1 um) charged the 1 pF load with
+   only 1 to 2 uA, so with IREF open OUT took the hold times above and
+   crossed the whole valid range on the way, read as a low current for up
+   to 423 ns at ss_cold (*Design review*, R-D1). The pair is now
+   W = 2 um, L = 0.15 um: ``signoff sim signoff/ccsense.toml noref`` on
+   the extracted core gives hold times of 27 to 40 ns over the corners, and
+   ``noref_hold`` is held to 200 ns. In a normal enable OUT now rises above
+   full scale for about 30 ns while PB settles, the wake-up row is
+   unchanged (57 to 98 ns), and the power-down current at ff_hot is
+   1.04 uA.
+
+Model
+-----
+
+The model's figures below come from the model bench (``signoff sim
+signoff/ccsense.toml model --corner CORNER``), on the extracted core with the
+bias and buffer schematics. The error is the model's bandwidth from the Y
+source to OUT against the transistors' in the same run.
+
+Output admittance counted twice
+   The current gain was first taken as iZ/iX at the core's Z port, with the
+   core's output admittance also placed across Z. That port current already
+   holds what the output admittance takes back, so the model read 1% high at
+   tt even when it was built from the simulated responses themselves. The
+   current gain is now taken as (iZ + yo vZ)/iX.
+
+Voltage gain at ss_cold
+   With vx/vy taken as a flat beta behind the X impedance, the model put the
+   bandwidth at 63 MHz at ss_cold against 48 MHz on the transistors. The
+   voltage gain from Y to the open X port falls to 0.92 by 50 MHz there, in a
+   shelf with little phase. It is now fitted with a pole-zero doublet and a far
+   pole.
+
+Current gain beyond one pole
+   A single D2 pole missed iZ/iX by 86% below 100 MHz, and two real poles by
+   44%. The response needs a pole pair and a right-half-plane zero, and its
+   fit stops at 150 MHz, since above it the gain rises again at ss_cold.
+
+Buffer input
+   Taken as a plain capacitance, the buffer's input moved the model's bandwidth
+   by 12% at tt. The follower's cgs sees only what the output fails to follow,
+   so the input is s (cgd + cgs (1 - H)), with H the buffer's own fitted
+   response. Its real part turns negative above about 10 MHz.
+
+Y and X ports
+   An ry with cy missed the Y admittance by up to 5% of the 1 kohm source at
+   ss_cold, where a capacitance of 0.3 pF fades above 12 MHz. The Y port now
+   has that fading capacitance and a band-pass conductance. The X impedance
+   rises in two steps at ss_cold (1.5 kohm at 30 to 50 MHz, then 2.7 kohm at
+   150 MHz), so it has two inductive sections.
+
+Flat response at ss_cold
+   The transistors' response at ss_cold falls by only 0.07 dB per MHz near its
+   -3 dB point, so an error of 1% in magnitude moves the bandwidth by about
+   1.3 MHz. There the model reads 5.2% high, against 0.8 to 2.7% at the other
+   corners and 1.2% at tt (``make model-corners``).

@@ -42,8 +42,10 @@ figures in *Corner crossings and mismatch*.
      - 1 - T0 is in the pole budget. The model carries the inductive X
        branch (Chapter 5, CMOS Current Conveyor, section 5.5).
      - ``bandwidth`` row at every corner, ``xres`` bench (stretch row) with
-       the X impedance at 1 kHz and 20 MHz. The ``model_bandwidth`` row
-       waits for the model.
+       the X impedance at 1 kHz and 20 MHz. ``model_bandwidth`` row at tt:
+       the model bench fits two inductive sections to the X impedance and
+       reads 1.2% from the transistors at tt, 0.8 to 5.2% over the corners
+       (``make model-corners``).
    * - DR3
      - serious
      - G headroom left out MN1's body effect. At ss_cold, 1.7 V, Rx low and
@@ -216,6 +218,31 @@ designer's expectation. Figures marked extracted come from the drawn core.
        Current Conveyor* (Chapter 5), section 5.1, *CMOS CCII+ circuit*.
        The copy held gives no title for the book itself.
      - README.
+   * - L6
+     - moderate
+     - Supply ripple at the VDD pin reached OUT at -25 dB at 1 MHz at
+       ss_cold and -29.5 dB at ss_hot, against -43 dB at Z. The PB diode
+       (pfet_01v8) needed 1.43 V at ss_cold, so PB sat at 0.27 V and the
+       NMOS copy that feeds it ran at the edge of saturation. Its current
+       moved with VDD, and the ten buffer sources multiplied that by ten.
+     - The PB diode and the buffer sources are pfet_01v8_lvt of W = 4 um,
+       L = 2 um, which lifts PB to about 0.67 V at ss_cold. Extracted,
+       OUT/VDD is now -35.4 to -40.1 dB at 1 MHz and -25.8 to -34.5 dB at
+       10 MHz, where the ripple of Z itself sets most of the rest.
+     - ``supply`` bench at every corner, which prints the rejection of OUT
+       and Z at 1 and 10 MHz beside the rows.
+   * - L7
+     - moderate
+     - With IREF open and EN high the buffer had no current, and OUT sat
+       anywhere from 0.02 to 0.38 V depending on the corner and on Y,
+       below the valid range, where the comparator would read no current
+       and leave the switch on.
+     - A detector in the buffer compares a copy of the PB current with a
+       weak sink. Without the reference it opens the follower's return
+       and lifts OUT to VDD, the reading that ends the on-time.
+     - Project rows ``noref`` (OUT within 10 mV of VDD at the end of every
+       plateau of Y) and ``noref_hold`` (at most 200 ns from enable, after
+       R-D1 below) at every corner, on the ``noref`` bench.
 
 Review of the slew aid
 ----------------------
@@ -283,3 +310,87 @@ The reviewer also checked, and found to hold: MN32's leakage into G when off
 the X resistance, the kick loop at vy 0.01 V, normal steps of Y at every
 corner (the aid does not fire), power-down with no DC path, wake-up, and Y
 above its range.
+
+Review of the reference detector
+--------------------------------
+
+The change for L6 and L7 (lvt PB sources, the reference detector and the
+lift of OUT) was reviewed from the requirements and the changed netlists
+alone, with runs of the sign-off testbenches at every corner and reduced
+decks on the kit's models, extracted core. Figures are from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R-D1
+     - moderate
+     - With IREF open at enable, the lift (W = 0.42 um, L = 1 um) charged
+       the 1 pF load with 1 to 2 uA, so OUT crossed the whole valid range
+       and stayed below full scale for 107 ns (ff_hot) to 423 ns (ss_cold),
+       read as a low current. Every re-enable repeated it.
+     - The lift is W = 2 um, L = 0.15 um. OUT reaches VDD less 50 mV in 27
+       to 40 ns. During a normal enable OUT now rises above full scale for
+       about 30 ns, inside the wake-up time, and the power-down current at
+       ff_hot rises from 0.89 to 1.04 uA.
+     - ``noref_hold`` row, tightened to 200 ns. ``wakeup``, ``wakeup_rearm``
+       and ``powerdown`` rows.
+   * - R-D2
+     - moderate
+     - IREF lost while running (10 uA to 0 in 10 ns, Y at 0.3 V). The
+       buffer's sources and the detector share PB, so OUT falls with the PB
+       current before the detector trips, which happens only at 7 to 25% of
+       the nominal current. At ss_hot OUT fell from 0.778 to 0.474 V and
+       read low for 448 ns (266 ns with the R-D1 lift).
+     - Not fixed. A trip point near nominal needs a sink that spreads less
+       over the corners than the long NMOS stack (3.1 times from ss_hot to
+       ff_cold). The datasheet states that the detector covers a missing
+       reference at enable, and that a loss while running can read low for
+       a few hundred nanoseconds.
+     - Reduced decks with IREF stepped to zero; the datasheet.
+   * - R-D3
+     - minor
+     - A weak IREF trips the detector only below 0.68 uA (ss_hot) to
+       2.52 uA (ff_cold). At 2 uA OUT reads 122 to 182 mV low at four
+       corners, as in the previous revision.
+     - Recorded. The datasheet gives the detection range.
+     - Reduced decks with IREF swept.
+   * - R-D4
+     - minor
+     - In a normal enable at ff_cold the return switch is open while PB
+       settles, and Z is pulled to -0.2 V at 35 ns (-8 mV before the
+       change). OUT still settles by 58 ns.
+     - None. It ends inside the wake-up time.
+     - ``wakeup`` row.
+   * - R-D5
+     - moderate
+     - Outside the change: with 0.05 V on Y, iZ stays near zero for 300 to
+       700 ns after enable and settles at 200 ns (ff_hot) to 810 ns
+       (ss_cold). The wakeup row is run at 0.3 V only, as the specification
+       asks, so nothing catches it. The previous revision does the same.
+     - Not fixed. The light-load start rests on the proportional kick,
+       which fades at a few uA. The datasheet states the wake-up time at
+       the bottom of the range.
+     - Reduced decks of the wakeup bench at 0.05 V.
+   * - R-D6
+     - minor
+     - Outside the change: OUT moves with IREF through the buffer current,
+       by -21 to -32 mV at 8 uA and +15 to +28 mV at 12 uA, about 4 to
+       6 uA of iX.
+     - Recorded. The comparator's reference must come from the same IREF,
+       or take the shift as error.
+     - Reduced decks with IREF at 8 and 12 uA.
+
+The reviewer also checked, and found to hold: the detector margin at 8, 10
+and 12 uA (DETECT within 60 mV of VDD, lowest 1.664 V over 30 mismatch
+samples at 8 uA), a late or slowly ramping IREF, EN toggled with IREF open
+(OUT held at VSS in power-down with no fight between clamp and lift), the
+saturation of the PB copy and the sources at ss_cold, and the return
+switch's cost at ff_hot (0.04% of gain). The ``noref`` bench's supply
+current swings by about 4 uA at its 2 ns steps of Y, so its idd figures are
+not reliable at the 1 uA level.

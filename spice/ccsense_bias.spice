@@ -29,8 +29,8 @@ XPBC1 PB_COPY IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.
 XPBC2 PB_COPY IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nb unit
 XPBC3 PB_COPY IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nb unit
 XPBC4 PB_COPY IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nb unit
-XPBSW PB ENI PB_COPY VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 10 mV drop, pb sits at 0.27 V at ss_cold
-XPBD PB PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pb unit, 10 uA
+XPBSW PB ENI PB_COPY VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 10 mV drop
+XPBD PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pb unit, 10 uA, lvt so pb sits near 0.7 V at ss_cold
 XPBOFF PB ENI VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ only holds pb at VDD
 
 * one-shot timer

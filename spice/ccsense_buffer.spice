@@ -1,17 +1,18 @@
 .subckt ccsense_buffer VDD VSS IN OUT PB ENB
 
 * current source, ten units on PB
-* pfet_01v8 rather than lvt keeps the off leakage low in power-down
-xsource0 LEVEL PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsource1 LEVEL PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsource2 LEVEL PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsource3 LEVEL PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsource4 LEVEL PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsource5 LEVEL PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsource6 LEVEL PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsource7 LEVEL PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsource8 LEVEL PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsource9 LEVEL PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lvt lifts PB far enough that the NMOS copy feeding the PB diode stays saturated at ss_cold,
+* and l=2 holds the output conductance that the lvt device would otherwise add
+xsource0 LEVEL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource1 LEVEL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource2 LEVEL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource3 LEVEL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource4 LEVEL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource5 LEVEL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource6 LEVEL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource7 LEVEL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource8 LEVEL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource9 LEVEL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * follower, five fingers
 * W = 50 keeps gm/(1.1 pF) near 100 MHz at ss_hot with the least gate charge that Rz must supply
@@ -26,11 +27,11 @@ xfollower4 BOOTSTRAP IN LEVEL LEVEL sky130_fd_pr__pfet_01v8_lvt w=10 l=0.7 ad=2.
 * the cascode gate is also on IN, so the follower drain moves with IN and its Vsd stays constant
 * twice the follower width at minimum length keeps its Vsg about 0.25 V below the follower's,
 * which holds the follower in saturation
-xcascode0 VSS IN BOOTSTRAP BOOTSTRAP sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcascode1 VSS IN BOOTSTRAP BOOTSTRAP sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcascode2 VSS IN BOOTSTRAP BOOTSTRAP sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcascode3 VSS IN BOOTSTRAP BOOTSTRAP sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcascode4 VSS IN BOOTSTRAP BOOTSTRAP sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcascode0 RETURN IN BOOTSTRAP BOOTSTRAP sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcascode1 RETURN IN BOOTSTRAP BOOTSTRAP sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcascode2 RETURN IN BOOTSTRAP BOOTSTRAP sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcascode3 RETURN IN BOOTSTRAP BOOTSTRAP sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcascode4 RETURN IN BOOTSTRAP BOOTSTRAP sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * output damping
 * about 300 ohm in series damps the inductive follower output against the 1 pF load
@@ -41,10 +42,26 @@ xdamping LEVEL OUT VSS sky130_fd_pr__res_high_po w=2.85 l=1.4
 * minimum size is enough because only leakage remains once PB is at VDD
 xclamp OUT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* reference detector
+* DETECT sits near VDD while PB carries current. With IREF open the sink pulls it low, which
+* opens the follower's return and lifts OUT to VDD, a reading above the range that ends the
+* on-time of the switch
+xsense DETECT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink0 DETECT VDD SINK1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink1 SINK1 VDD SINK2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink2 SINK2 VDD SINK3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink3 SINK3 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* the return is wide because the cascode has little Vsd at ff_hot, and 20 mV here cost 0.5% of gain
+xreturn RETURN DETECT VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* the lift takes OUT past full scale within about 40 ns. A weaker one left OUT crossing the
+* valid range for up to 400 ns, read as a low current.
+xlift0 LIFT ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlift1 OUT DETECT LIFT VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * n-well junctions
 xwellfollower VSS LEVEL sky130_fd_pr__model__parasitic__diode_pd2nw area=108 perim=42
 xwellcascode VSS BOOTSTRAP sky130_fd_pr__model__parasitic__diode_pd2nw area=154 perim=58
-xwellsource VSS VDD sky130_fd_pr__model__parasitic__diode_pd2nw area=90 perim=46
+xwellsource VSS VDD sky130_fd_pr__model__parasitic__diode_pd2nw area=200 perim=62
 
 * wire-load estimates
 cwirein IN VSS 4f

@@ -85,6 +85,15 @@ def spread(pair):
     return (low + high) / 2, (high - low) / 6, low, high
 
 
+def stretch_rows(paths=("signoff/ccsense.limits.toml", "signoff/ccsense.toml")):
+    """Names of the stretch rows, from the configuration, since signoff's row lines do not mark them."""
+    names = set()
+    for path in paths:
+        with open(ROOT / path, "rb") as handle:
+            names.update(spec["name"] for spec in tomllib.load(handle).get("spec", []) if spec.get("stretch"))
+    return names
+
+
 def own_corners(path):
     with open(ROOT / path, "rb") as handle:
         return tomllib.load(handle)["corner"]
@@ -112,6 +121,10 @@ def run(sweep, corner, extra):
     print(result.stdout + result.stderr, end="", flush=True)
 
     record = {"command": " ".join(command), "rows": parse_rows(result.stdout), "problems": []}
+    stretch = stretch_rows()
+    for name, row in record["rows"].items():
+        if "value" in row:
+            row["stretch"] = row["stretch"] or name in stretch
     problems = record["problems"]
     if result.returncode not in (0, 1):
         problems.append(f"signoff sim exited with {result.returncode}")

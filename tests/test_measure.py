@@ -244,6 +244,43 @@ def test_recovery_with_edges_in_the_wrong_order_fails(tmp_path):
         measure.bench_recovery(str(table))
 
 
+def write_overrange(path, tau, fall_first=False):
+    t = np.arange(0, 4e-6, 0.5e-9)
+    levels = [0.3, 0.3, 1.8, 1.8, 0.3]
+    if fall_first:
+        levels = [1.8, 1.8, 0.3, 0.3, 1.8]
+    source = np.interp(t, [0, 1000e-9, 1010e-9, 2010e-9, 2020e-9], levels)
+    held = (t > 1010e-9) & (t < 2010e-9)
+    iz = np.where(t < 2020e-9, 90e-6, 30e-6 + 60e-6 * np.exp(-(t - 2020e-9) / tau))
+    iz = np.where(t < 1000e-9, 30e-6, iz)
+    columns = [t, source, np.where(held, 1.7, 0.3), np.where(held, 1.13, 0.83), np.where(held, 95e-6, 0.0), iz]
+    write_table(path, ["time", "vsrc", "vpin", "out", "iy", "iz"], columns)
+
+
+@pytest.mark.parametrize("tau", [10e-9, 20e-9])
+def test_overrange_counts_from_the_return_edge(tau, tmp_path):
+    table = tmp_path / "overrange.dat"
+    write_overrange(table, tau)
+    figures = measure.bench_overrange(str(table))
+    held = {"iy_ua": 95, "iz_ua": 90, "y_v": 1.7, "out_v": 1.13}
+    assert {name: figures[name] for name in held} == pytest.approx(held, rel=1e-2)
+    assert figures["settle_ns"] == pytest.approx(5 + tau * 1e9 * math.log(200), rel=0.03)
+
+
+def test_overrange_with_edges_in_the_wrong_order_fails(tmp_path):
+    table = tmp_path / "overrange.dat"
+    write_overrange(table, 10e-9, fall_first=True)
+    with pytest.raises(MeasureError, match="edges"):
+        measure.bench_overrange(str(table))
+
+
+def test_overrange_with_a_missing_column_fails(tmp_path):
+    table = tmp_path / "overrange.dat"
+    write_table(table, ["time", "vsrc", "iy", "iz"], [np.arange(3.0)] * 4)
+    with pytest.raises(MeasureError, match="missing"):
+        measure.bench_overrange(str(table))
+
+
 def test_recovery_command(tmp_path):
     table = tmp_path / "recovery_good.dat"
     write_recovery(table, 20e-9)
@@ -257,14 +294,7 @@ def test_recovery_command_fails_on_bad_input(tmp_path):
     assert run_measure("recovery", None, tmp_path).returncode != 0
     table = tmp_path / "recovery_garbled.dat"
     write_recovery(table, 20e-9)
-    lines = table.read_text().splitlines()
-    lines[3000] = lines[3000].replace("e-", "x-", 1)
-    table.write_text("\n".join(lines) + "\n")
-    (tmp_path / "second").mkdir()
-    result = run_measure("recovery", str(table), tmp_path / "second")
-    assert result.returncode != 0
-    assert "unparsed" in result.stderr
-    assert "settle_ns" not in result.stdout
+    assert_garbled_table_fails("recovery", table, 3000, "settle_ns", tmp_path / "second")
 
 
 # function
@@ -354,6 +384,18 @@ def test_read_table_garbled_row_fails():
         measure.read_table(os.path.join(CASES, "transfer_garbled.dat"), ["ix"])
 
 
+def assert_garbled_table_fails(bench, table, line, figure, folder):
+    """One number of the table spoiled: the command must stop and print no figure."""
+    lines = table.read_text().splitlines()
+    lines[line] = lines[line].replace("e-", "x-", 1)
+    table.write_text("\n".join(lines) + "\n")
+    folder.mkdir()
+    result = run_measure(bench, str(table), folder)
+    assert result.returncode != 0
+    assert "unparsed" in result.stderr
+    assert figure not in result.stdout
+
+
 def run_measure(bench, table, tmp_path):
     folder = tmp_path / "run"
     folder.mkdir()
@@ -394,3 +436,168 @@ def test_command_fails_on_bad_input(bench, table, tmp_path):
 def test_command_unknown_bench_fails(tmp_path):
     result = run_measure("nothing", None, tmp_path)
     assert result.returncode != 0
+
+
+# supply rejection
+
+def rising_ripple(floor, zero):
+    freq = np.logspace(3, 9, 241)
+    return freq, floor * np.sqrt(1 + (freq / zero) ** 2)
+
+
+def write_supply(path, hout, hz, freq=None, names=("frequency", "hout", "hz")):
+    if freq is None:
+        freq = np.logspace(3, 9, len(hout))
+    write_table(path, list(names), [freq, hout, hz])
+
+
+def test_supply_rejection_of_known_responses(tmp_path):
+    freq, hout = rising_ripple(0.01, 1e6)
+    hz = np.full_like(freq, 0.005)
+    table = tmp_path / "supply.dat"
+    write_supply(table, hout, hz, freq)
+    figures = measure.bench_supply_rejection(str(table))
+    assert figures["psrr_out_1mhz_db"] == pytest.approx(-40 + 10 * math.log10(2), abs=0.05)
+    assert figures["psrr_out_10mhz_db"] == pytest.approx(-40 + 10 * math.log10(101), abs=0.05)
+    assert figures["psrr_z_1mhz_db"] == pytest.approx(-46.02, abs=0.01)
+    assert figures["psrr_z_10mhz_db"] == pytest.approx(-46.02, abs=0.01)
+
+
+def test_supply_rejection_follows_its_columns(tmp_path):
+    freq = np.logspace(3, 9, 241)
+    table = tmp_path / "supply.dat"
+    write_supply(table, np.full_like(freq, 0.1), np.full_like(freq, 0.001), freq, names=("frequency", "hz", "hout"))
+    figures = measure.bench_supply_rejection(str(table))
+    assert figures["psrr_out_1mhz_db"] == pytest.approx(-60.0)
+    assert figures["psrr_z_1mhz_db"] == pytest.approx(-20.0)
+
+
+def test_supply_gain_above_one_is_positive():
+    freq = np.logspace(3, 9, 61)
+    assert measure.gain_at_db(freq, np.full_like(freq, 2.0), 1e6) == pytest.approx(6.02, abs=0.01)
+
+
+def test_supply_sweep_short_of_10mhz_fails(tmp_path):
+    freq = np.logspace(3, 6.5, 100)
+    table = tmp_path / "supply.dat"
+    write_supply(table, np.full_like(freq, 0.01), np.full_like(freq, 0.01), freq)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.bench_supply_rejection(str(table))
+
+
+def test_supply_zero_response_fails():
+    freq = np.logspace(3, 9, 61)
+    mag = np.full_like(freq, 0.01)
+    mag[20] = 0.0
+    with pytest.raises(MeasureError, match="zero"):
+        measure.gain_at_db(freq, mag, 1e6)
+
+
+def test_supply_command_fails_on_bad_input(tmp_path):
+    assert run_measure("supply", None, tmp_path).returncode != 0
+    freq, hout = rising_ripple(0.01, 1e6)
+    table = tmp_path / "supply_garbled.dat"
+    write_supply(table, hout, hout, freq)
+    assert_garbled_table_fails("supply", table, 100, "psrr_out_1mhz_db", tmp_path / "second")
+    table = tmp_path / "supply_narrow.dat"
+    write_supply(table, hout, hout, freq, names=("frequency", "hout", "hx"))
+    (tmp_path / "third").mkdir()
+    result = run_measure("supply", str(table), tmp_path / "third")
+    assert result.returncode != 0
+    assert "missing columns" in result.stderr
+
+
+def test_supply_command_prints_figures(tmp_path):
+    freq, hout = rising_ripple(0.01, 1e6)
+    table = tmp_path / "supply_good.dat"
+    write_supply(table, hout, np.full_like(freq, 0.001), freq)
+    result = run_measure("supply", str(table), tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["psrr_out_1mhz_db"]) == pytest.approx(-36.99, abs=0.05)
+    assert float(figures["psrr_z_10mhz_db"]) == pytest.approx(-60.0, abs=0.01)
+
+
+# reference absent
+
+NOREF_COLUMNS = ["time", "en", "vsrc", "vdd", "out", "vz", "ix", "iz", "idd"]
+
+
+def noref_record(tau=200e-9, vdd=1.8, gaps=(0.0, 0.0, 0.0, 0.0), second_edge=False):
+    t = np.arange(0, 8100e-9, 2e-9)
+    en = np.where(t < 100e-9, 0.0, vdd)
+    if second_edge:
+        en = np.where((t > 3000e-9) & (t < 3010e-9), 0.0, en)
+    corners = [0, 2100e-9, 2110e-9, 4100e-9, 4110e-9, 6100e-9, 6110e-9, 8100e-9]
+    source = np.interp(t, corners, [0, 0, 0.05, 0.05, 0.3, 0.3, 0.5, 0.5])
+    gap = np.interp(t, corners, [gaps[0], gaps[0], gaps[1], gaps[1], gaps[2], gaps[2], gaps[3], gaps[3]])
+    out = np.where(t < 100e-9, 0.0, (vdd - gap) * (1 - np.exp(-(t - 100e-9) / tau)))
+    ix = source / 1e4
+    idd = np.where(t < 100e-9, 1e-9, 10e-6 + 4 * ix)
+    return [t, en, source, np.full_like(t, vdd), out, ix * 5e3, ix, ix, idd]
+
+
+def write_noref(path, **options):
+    write_table(path, NOREF_COLUMNS, noref_record(**options))
+
+
+@pytest.mark.parametrize("tau", [100e-9, 200e-9])
+def test_noref_hold_time_of_known_rise(tau, tmp_path):
+    table = tmp_path / "noref.dat"
+    write_noref(table, tau=tau)
+    figures = measure.bench_noref(str(table))
+    assert figures["hold_ns"] == pytest.approx(tau * 1e9 * math.log(1.8 / 0.05), rel=0.02)
+    assert figures["out_gap_mv"] == pytest.approx(0.0, abs=0.2)
+    assert figures["out_3_v"] == pytest.approx(1.8, abs=1e-6)
+
+
+def test_noref_plateau_currents(tmp_path):
+    table = tmp_path / "noref.dat"
+    write_noref(table)
+    figures = measure.bench_noref(str(table))
+    assert figures["ix_2_ua"] == pytest.approx(30.0, rel=1e-6)
+    assert figures["iz_3_ua"] == pytest.approx(50.0, rel=1e-6)
+    assert figures["idd_0_ua"] == pytest.approx(10.0, rel=1e-6)
+    assert figures["idd_3_ua"] == pytest.approx(210.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("gaps", [(0.01, 0.02, 0.01, 0.03), (0.03, 0.01, 0.02, 0.01)])
+def test_noref_gap_is_the_worst_in_both_orders(gaps, tmp_path):
+    table = tmp_path / "noref.dat"
+    write_noref(table, gaps=gaps)
+    assert measure.bench_noref(str(table))["out_gap_mv"] == pytest.approx(30.0, abs=0.2)
+
+
+def test_noref_out_above_vdd_keeps_its_sign_and_holds(tmp_path):
+    table = tmp_path / "noref.dat"
+    write_noref(table, gaps=(-0.07, 0.0, 0.03, 0.0))
+    figures = measure.bench_noref(str(table))
+    assert figures["out_gap_mv"] == pytest.approx(-70.0, abs=0.2)
+    assert figures["hold_ns"] == pytest.approx(200 * math.log(1.87 / 0.12), rel=0.02)
+
+
+def test_noref_out_left_low_fails(tmp_path):
+    table = tmp_path / "noref.dat"
+    write_noref(table, gaps=(0.0, 0.0, 0.0, 1.5))
+    with pytest.raises(MeasureError, match="below VDD"):
+        measure.bench_noref(str(table))
+
+
+def test_noref_second_enable_edge_fails(tmp_path):
+    table = tmp_path / "noref.dat"
+    write_noref(table, second_edge=True)
+    with pytest.raises(MeasureError, match="enable edges"):
+        measure.bench_noref(str(table))
+
+
+def test_noref_command_fails_on_bad_input(tmp_path):
+    assert run_measure("noref", None, tmp_path).returncode != 0
+    table = tmp_path / "noref_garbled.dat"
+    write_noref(table)
+    assert_garbled_table_fails("noref", table, 500, "hold_ns", tmp_path / "second")
+    table = tmp_path / "noref_short.dat"
+    write_table(table, NOREF_COLUMNS[:-1], noref_record()[:-1])
+    (tmp_path / "third").mkdir()
+    result = run_measure("noref", str(table), tmp_path / "third")
+    assert result.returncode != 0
+    assert "missing columns" in result.stderr

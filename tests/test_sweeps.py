@@ -61,3 +61,9 @@ def test_netlists_name_schematic_and_extracted_cells(tmp_path):
     assert text == "schematic of ccsense_bias, ccsense_buffer; extracted layout of ccsense_core"
     with pytest.raises(ValueError):
         tables.netlists(tmp_path)
+
+
+def test_stretch_rows_come_from_the_configuration():
+    names = tables.stretch_rows()
+    assert {"xres", "transfer_fine"} <= names
+    assert "transfer" not in names and "bandwidth" not in names

@@ -1,0 +1,21 @@
+ccsense model, output noise of the macro at vy
+.include spice/ccsense.spice
+
+vsupply vsupply_src 0 {vdd}
+rsupply vsupply_src vdd 0.5
+ven en_src 0 {vdd}
+ren en_src en 1k
+iref 0 iref 10u
+vysrc ysrc 0 dc {vy} ac 1
+rysrc ysrc y 1k
+cload out 0 1p
+xdut vdd 0 en iref y out ccsense
+
+* one summary a point, so every generator's own contribution is kept
+.control
+noise v(out) vysrc dec 10 1k 100meg 1
+setplot noise1
+set filetype = ascii
+write noise.raw
+.endc
+.end

@@ -1,0 +1,38 @@
+ccsense model, dc transfer of the conveyor over the input range
+.include spice/ccsense_bias.spice
+.include spice/ccsense_core.spice
+.include spice/ccsense_buffer.spice
+
+vsupply vsupply_src 0 {vdd}
+rsupply vsupply_src vdd 0.5
+ven en_src 0 {vdd}
+ren en_src en 1k
+iref 0 iref 10u
+vysrc ysrc 0 {vy}
+rysrc ysrc y 1k
+cload out 0 1p
+
+xbias vdd 0 en iref nb pb eni enb kick ccsense_bias
+xcore vdd 0 ycore xcore zcore nb eni enb kick ccsense_core
+xbuffer vdd 0 z out pb enb ccsense_buffer
+xrx1 x xmid 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrx2 xmid 0 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrz z 0 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
+vyport y ycore 0
+vxport xcore x 0
+vzport zcore z 0
+
+.control
+save v(ycore) v(x) v(z) i(vyport) i(vxport) i(vzport)
+dc vysrc 0.03 0.7 0.01
+let vy = v(ycore)
+let vx = v(x)
+let vz = v(z)
+let iy = i(vyport)
+let ix = i(vxport)
+let iz = i(vzport)
+set wr_singlescale
+set wr_vecnames
+wrdata sweep.dat vy vx vz iy ix iz
+.endc
+.end

@@ -22,39 +22,46 @@ Y (0.05-0.5 V, 1 kohm) ------->|  ccsense_core    |--Z->| ccsense_buffer |---> O
 
 ## Results
 
-The conveyor core is drawn (layout/ccsense_core.tcl) and signed off on its extracted netlist, and the bias and buffer blocks are schematics with estimated wire loads. Each figure below comes from ngspice runs of this revision, made with `signoff sim signoff/ccsense.toml BENCH --corner CORNER`, once with `--schematic` (every block from its schematic, the core without wire loads) and once as signed off (the core extracted by Magic with its capacitance, the other blocks from their schematics). Corners: tt is 1.8 V and 27 C; ss_cold and ss_hot are 1.7 V at -40 and 125 C with resistors and capacitors high; ff_hot and ff_cold are 1.9 V at 125 and -40 C with both low. Offset figures are the worst of mean plus and minus 3 sigma over 50 mismatch samples at vy 0.05 and 0.5 V, from `make mismatch`.
+The conveyor core is drawn (layout/ccsense_core.tcl) and signed off on its extracted netlist, and the bias and buffer blocks are schematics with estimated wire loads. Each figure below comes from ngspice runs of this revision, made with `signoff sim signoff/ccsense.toml BENCH --corner CORNER`, once with `--schematic` (every block from its schematic, the core without wire loads) and once as signed off (the core extracted by Magic with its capacitance, the other blocks from their schematics). The model column holds the macromodel's figure at tt, fitted in the same way by the model testbench. Corners: tt is 1.8 V and 27 C; ss_cold and ss_hot are 1.7 V at -40 and 125 C with resistors and capacitors high; ff_hot and ff_cold are 1.9 V at 125 and -40 C with both low. Offset figures are the worst of mean plus and minus 3 sigma over 50 mismatch samples at vy 0.05 and 0.5 V, from `make mismatch`. The *Datasheet* (doc/datasheet.rst) holds every figure at every corner, written by `make datasheet`.
 
 ### Extracted core
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
-|---|---|---|---|---|---|---|
-| function, misses | 0 | 0 | 0 | 0 | 0 | 0 |
-| transfer, worst \|iZ/iX - 1\| from 5 to 50 uA (%) | 2 | 0.39 | 0.65 | 0.46 | 0.79 | 0.34 |
-| core_transfer, drawn core alone (%) | 2 | 0.39 | 0.65 | 0.46 | 0.79 | 0.34 |
-| bandwidth, Y source to OUT, vy 0.3 V (MHz) | at least 20 | 37.9 | 48.1 | 29.6 | 27.9 | 45.6 |
-| offset, Vx - Vy, 3 sigma (mV) | 10 | 5.8 | -6.9 | 6.5 | 7.9 | 5.7 |
-| wakeup, to 1% of iZ (ns) | 200 | 69 | 98 | 82 | 60 | 58 |
-| wakeup_rearm, after a 5 ns low pulse on EN (ns) | 200 | 54 | 58 | 56 | 57 | 53 |
-| recovery, after 1 us of Y at -0.3 V (ns) | 200 | 140 | 151 | 159 | 151 | 120 |
-| stability, peaking at vy 0.01, 0.05 and 0.5 V (dB) | 1 | 0 | 0 | 0 | 0 | 0.04 |
-| startup, \|Vx - Vy\| after a 10 us supply ramp (mV) | 10 | 2.9 | 4.3 | 3.5 | 5.1 | 2.9 |
-| aid_off, MN32 gate-source voltage at vy 0 and 0.01 V, 3 sigma (mV) | at most -150 at ss_hot | | | -409 | | |
-| powerdown, supply current with EN low (uA) | 3 at ff_hot | | | | 0.78 | |
-| active, supply current at vy 0.5 V (mA) | 0.6 at tt | 0.33 | | | | |
-| transfer_mismatch, iZ/iX - 1 at 5 uA, 3 sigma (%) | 2 | 7.4 (unmet) | 9.3 (unmet) | 6.6 (unmet) | 6.7 (unmet) | 8.4 (unmet) |
-| transfer_mismatch_50, iZ/iX - 1 at 50 uA, 3 sigma (%) | 2 | 3.7 (unmet) | 4.9 (unmet) | 3.4 (unmet) | 3.1 (unmet) | 4.0 (unmet) |
-| xres, stretch, \|rx\| at 1 kHz from 5 to 50 uA (ohm) | 20 | 184 | 143 | 235 | 299 | 157 |
-| transfer_fine, stretch (%) | 0.5 | 0.39 | 0.65 | 0.46 | 0.79 | 0.34 |
-| model_bandwidth (%) | 10 at tt | not built | | | | |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Model, tt |
+|---|---|---|---|---|---|---|---|
+| function, misses | 0 | 0 | 0 | 0 | 0 | 0 | |
+| transfer, worst \|iZ/iX - 1\| from 5 to 50 uA (%) | 2 | 0.39 | 0.65 | 0.46 | 0.79 | 0.34 | 0.37 |
+| core_transfer, drawn core alone (%) | 2 | 0.39 | 0.65 | 0.46 | 0.79 | 0.34 | |
+| bandwidth, Y source to OUT, vy 0.3 V (MHz) | at least 20 | 38.2 | 49.3 | 29.8 | 28.0 | 46.0 | 38.6 |
+| offset, Vx - Vy, 3 sigma (mV) | 10 | 6.1 | -7.1 | 7.0 | 8.3 | 6.0 | |
+| wakeup, to 1% of iZ (ns) | 200 | 70 | 98 | 82 | 60 | 57 | |
+| wakeup_rearm, after a 5 ns low pulse on EN (ns) | 200 | 54 | 57 | 58 | 58 | 53 | |
+| recovery, after 1 us of Y at -0.3 V (ns) | 200 | 140 | 152 | 159 | 151 | 120 | |
+| stability, peaking at vy 0.01, 0.05 and 0.5 V (dB) | 1 | 0 | 0 | 0 | 0 | 0.04 | |
+| startup, \|Vx - Vy\| after a 10 us supply ramp (mV) | 10 | 2.9 | 4.3 | 3.5 | 5.1 | 2.9 | |
+| aid_off, MN32 gate-source voltage at vy 0 and 0.01 V, 3 sigma (mV) | at most -150 at ss_hot | | | -409 | | | |
+| powerdown, supply current with EN low (uA) | 3 at ff_hot | | | | 1.04 | | |
+| active, supply current at vy 0.5 V (mA) | 0.6 at tt | 0.33 | | | | | |
+| noref, VDD - OUT with IREF open, worst plateau (mV) | 10 either way | -0.005 | -0.16 | 0.003 | 0.005 | -0.0004 | |
+| noref_hold, EN edge to OUT within 50 mV of VDD, IREF open (ns) | 200 | 32 | 40 | 38 | 27 | 27 | |
+| transfer_mismatch, iZ/iX - 1 at 5 uA, 3 sigma (%) | 2 | 8.2 (unmet) | 9.6 (unmet) | 7.3 (unmet) | 7.6 (unmet) | 9.5 (unmet) | |
+| transfer_mismatch_50, iZ/iX - 1 at 50 uA, 3 sigma (%) | 2 | 3.8 (unmet) | 4.9 (unmet) | 3.5 (unmet) | 3.2 (unmet) | 4.0 (unmet) | |
+| xres, stretch, \|rx\| at 1 kHz from 5 to 50 uA (ohm) | 20 | 184 | 143 | 235 | 299 | 157 | 31 at 30 uA |
+| transfer_fine, stretch (%) | 0.5 | 0.39 | 0.65 | 0.46 | 0.79 | 0.34 | 0.37 |
+| model_bandwidth, \|model / transistors - 1\| of the bandwidth (%) | 10 at tt | | | | | | 1.2 |
+| model_rx, X resistance of the model at vy 0.3 V (ohm) | 200 at tt | | | | | | 31 |
 
 Testbench figures beside the rows, extracted core:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| bandwidth at vy 0.1 V (MHz) | 16.4 | 21.9 | 11.2 | 11.7 | 22.2 |
+| bandwidth at vy 0.1 V (MHz) | 16.4 | 22.1 | 11.2 | 11.7 | 22.2 |
 | bandwidth at vy 0.05 V (MHz) | 7.8 | 10.1 | 5.0 | 5.7 | 11.5 |
 | overshoot of iZ after Y returns from -0.3 V (%) | 6.7 | 14.6 | 1.1 | 0.0 | 9.6 |
 | current out of Y while Y is held at -0.3 V (uA) | 114 | 126 | 105 | 105 | 122 |
+| current into Y while the Y source is held at VDD (uA) | 95 | 70 | 76 | 124 | 122 |
+| iZ back within 1% after Y returns from VDD (ns) | 28 | 29 | 34 | 33 | 24 |
+| OUT/VDD at 1 MHz (dB) | -39.2 | -35.4 | -37.4 | -37.9 | -40.1 |
+| OUT/VDD at 10 MHz (dB) | -33.9 | -25.8 | -33.1 | -32.7 | -34.5 |
 | p-well and deep n-well junction leakage in power-down (nA) | 0.006 | 0.006 | 1.2 | 1.1 | 0.005 |
 
 ### Schematic
@@ -63,22 +70,40 @@ Testbench figures beside the rows, extracted core:
 |---|---|---|---|---|---|---|
 | function, misses | 0 | 0 | 0 | 0 | 0 | 0 |
 | transfer (%) | 2 | 0.39 | 0.65 | 0.46 | 0.79 | 0.34 |
-| bandwidth, vy 0.3 V (MHz) | at least 20 | 35.3 | 39.6 | 27.7 | 26.7 | 42.6 |
+| bandwidth, vy 0.3 V (MHz) | at least 20 | 35.5 | 40.9 | 27.8 | 26.8 | 42.8 |
 | offset, 3 sigma (mV) | 10 | 5.6 | -7.2 | 6.5 | 7.8 | 5.5 |
-| wakeup (ns) | 200 | 58 | 83 | 65 | 57 | 54 |
-| wakeup_rearm (ns) | 200 | 54 | 58 | 57 | 57 | 52 |
+| wakeup (ns) | 200 | 58 | 83 | 65 | 58 | 53 |
+| wakeup_rearm (ns) | 200 | 54 | 58 | 58 | 58 | 52 |
 | recovery (ns) | 200 | 82 | 85 | 107 | 98 | 65 |
 | stability (dB) | 1 | 0 | 0 | 0 | 0 | 0 |
 | startup (mV) | 10 | 2.9 | 4.3 | 3.5 | 5.1 | 2.9 |
-| powerdown (uA) | 3 at ff_hot | | | | 0.78 | |
+| powerdown (uA) | 3 at ff_hot | | | | 1.04 | |
 | active (mA) | 0.6 at tt | 0.33 | | | | |
+| noref (mV) | 10 either way | -0.0007 | 0.002 | -0.006 | 0.007 | -0.0005 |
+| noref_hold (ns) | 200 | 33 | 40 | 38 | 27 | 27 |
 | transfer_mismatch, 3 sigma (%) | 2 | 7.5 (unmet) | 9.4 (unmet) | 6.6 (unmet) | 6.9 (unmet) | 8.5 (unmet) |
 | transfer_mismatch_50, 3 sigma (%) | 2 | 3.7 (unmet) | 4.9 (unmet) | 3.4 (unmet) | 3.2 (unmet) | 4.0 (unmet) |
 | xres, stretch (ohm) | 20 | 184 | 143 | 235 | 299 | 157 |
 
-The schematic offset and transfer_mismatch figures come from `make mismatch SWEEP_OPTIONS=--schematic`. Blank cells are corners that the row does not name. `signoff run` draws its mismatch samples at tt (aid_off at ss_hot), and `make mismatch` draws the same 50 samples at every corner. The stretch rows gate nothing. The X resistance is measured with Y held only by its 1 kohm source. OUT sits 0.49 V (ff_hot, vy 0.05 V) to 1.10 V (ss_cold, vy 0.5 V) above ground, so the comparator's reference must track the level shift of the buffer. The crossings of the specification's ranges that the corners do not hold, and the mismatch at every corner, are kept in *Corner crossings and mismatch*, where every row is met at the crossings on the extracted core.
+### Model
 
-Every row not yet met and every part not yet built stands in `signoff/pending`, which CI prints.
+The model testbench fits the macromodel to block testbenches of the transistors (extracted core, bias and buffer schematics) at each corner, from `make model-corners`. Its bandwidth is compared with the transistors' in the same run. The row model_bandwidth is judged at tt only, as the specification asks.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| bandwidth, model (MHz) | 38.6 | 51.9 | 29.6 | 28.8 | 46.9 |
+| bandwidth, transistors in the same run (MHz) | 38.2 | 49.3 | 29.8 | 28.0 | 46.0 |
+| \|model / transistors - 1\| (%) | 1.2 | 5.2 | 0.8 | 2.7 | 2.0 |
+| X resistance at 30 uA (ohm) | 31 | 61 | 43 | 36 | 23 |
+| worst \|iZ/iX - 1\| from 5 to 50 uA (%) | 0.37 | 0.59 | 0.44 | 1.30 | 0.33 |
+| output noise at 1 MHz, model and .noise (nV/sqrt(Hz)) | 39.9, 39.6 | 33.2, 33.7 | 48.1, 47.5 | 49.9, 48.7 | 34.3, 34.5 |
+| output noise from 1 kHz to 100 MHz, model and .noise (uV) | 234, 222 | 222, 209 | 276, 260 | 250, 239 | 201, 191 |
+
+The model's dc transfer is the straight line iZ = alpha iX + z_offset fitted from 5 to 50 uA, so its worst error at the ends of the range differs from the transistors' (1.30% against 0.79% at ff_hot).
+
+The schematic offset and transfer_mismatch figures come from `make mismatch SWEEP_OPTIONS=--schematic`, run on the previous revision of the bias and buffer blocks with the same core. The extracted ones were rerun on this revision and moved by up to 0.8% (transfer_mismatch at tt), since changing the buffer's devices changes the mismatch draws of the 50 samples. Blank cells are corners that the row does not name. `signoff run` draws its mismatch samples at tt (aid_off at ss_hot), and `make mismatch` draws the same 50 samples at every corner. The stretch rows gate nothing. The X resistance is measured with Y held only by its 1 kohm source. OUT sits 0.50 V (ff_hot, vy 0.05 V) to 1.10 V (ss_cold, vy 0.5 V) above ground, so the comparator's reference must track the level shift of the buffer. With IREF open, OUT is held at VDD, so the comparator must read VDD as above its reference. The crossings of the specification's ranges that the corners do not hold, and the mismatch at every corner, are kept in *Corner crossings and mismatch*.
+
+Every row not yet met and every part not yet built stands in `signoff/pending`, which CI prints. The two transfer_mismatch rows are out of reach after three recorded attempts (*Design notes*, Transfer under mismatch) and stay printed as unmet with their best figures.
 
 ## Drawn core
 
@@ -95,7 +120,7 @@ The core is one Magic script that places the kit's device generators in rows and
 | EN | input | 0 or VDD | 1 is active, 0 is power-down |
 | IREF | input | 10 uA into the pin | reference current, from a source other than VDD |
 | Y | input | 0.05 to 0.5 V | replica voltage, from a 1 kohm source |
-| OUT | output | 0.49 to 1.10 V | Vz plus one source-gate drop, into 1 pF; held at VSS in power-down |
+| OUT | output | 0.50 to 1.10 V | Vz plus one source-gate drop, into 1 pF; held at VSS in power-down and at VDD with IREF open |
 
 | Block | Netlist | Layout | Ports |
 |---|---|---|---|
@@ -120,12 +145,17 @@ The tests (the measurement tests in pytest, the layout, then `signoff run` on ea
 
     make test
 
-`.ci/run` installs the Python packages into `build/venv` and runs `make test`. A single testbench at one corner runs with `make sim BENCH=wakeup CORNER=ss_cold`. Two sweeps run outside CI and rewrite their sections of *Corner crossings and mismatch*: `make crossings` (the four crossings, about 2 minutes) and `make mismatch` (50 samples at every corner, about 10 minutes on 3 cores). `make layout-png` redraws the picture of the core.
+`signoff run` also plants three faults, each a patch in tests/faults/ applied to a copy: MP6 widened against MP3 (caught by the transfer row), the cascode gates of MP4 tied to their own drain (caught by model_rx on the fitted model) and the core's p-well tap moved to Y (caught by LVS). `.ci/run` installs the Python packages into `build/venv` and runs `make test`. A single testbench at one corner runs with `make sim BENCH=wakeup CORNER=ss_cold`. Two sweeps run outside CI and rewrite their sections of *Corner crossings and mismatch*: `make crossings` (the four crossings, about 2 minutes) and `make mismatch` (50 samples at every corner, about 10 minutes on 3 cores). `make layout-png` redraws the picture of the core.
+
+The model testbench runs at every corner with `make model-corners` (about a minute on 3 cores), which keeps its output in build/model-corners/model.txt, failures too. `make linearity` evaluates the fitted model at every corner for the transfer over the whole input range and the output noise to 100 MHz, and rewrites *Linearity and noise of the model*. `make datasheet` reruns every testbench at every corner on both netlists, the bandwidth against Vy and the noise, and rewrites the generated tables and plots of the *Datasheet* (about 6 minutes on 2 cores, after `make model-corners`). Its Python needs matplotlib, and `layout-png` needs KLayout's module in `PYTHON_EXE`:
+
+    make model-corners
+    make datasheet PYTHON_EXE=/path/to/python-with-klayout
 
 ## Tools
 
-The project needs ngspice 45, Magic 8.3, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy and pytest (and KLayout's Python module for the picture of the layout), and `signoff`, the project's sign-off tool, which runs the testbenches at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and the macro is not signed off.
+The project needs ngspice 45, Magic 8.3, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest (and KLayout's Python module for the picture of the layout), and `signoff`, the project's sign-off tool, which runs the testbenches at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and the macro is not signed off.
 
 ## Documents
 
-*Design review* keeps the faults found in the plan, in the first landing and in the slew aid, with the rows and runs that cover them. *Design notes* keep each design failure met so far with its cause and fix, the budgets that are missed, and the recorded attempts at the transfer under mismatch. *Corner crossings and mismatch* holds the sweeps outside CI. All three are in doc/. The technique comes from the textbook chapter *CMOS Current Conveyor* (Chapter 5, in Turkish), section 5.1, *CMOS CCII+ circuit*.
+The *Datasheet* is the reference for users of the macro: ports, ratings, every figure at every corner from the schematic, the extracted core and the model, the level shift of OUT, power-down, wake-up, the outcome with IREF absent, and the main curves. *Design review* keeps the faults found in the plan, in the first landing and in the slew aid, with the rows and runs that cover them. *Design notes* keep each design failure met so far with its cause and fix, the budgets that are missed, and the recorded attempts at the transfer under mismatch. *Corner crossings and mismatch* and *Linearity and noise of the model* hold the records outside CI. All of them are in doc/. The technique comes from the textbook chapter *CMOS Current Conveyor* (Chapter 5, in Turkish), section 5.1, *CMOS CCII+ circuit*, and the macromodel from its section 5.5, *Modelling non-ideal effects in current conveyors*.
