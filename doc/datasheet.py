@@ -33,8 +33,8 @@ CORNERS = [corner["name"] for corner in own_corners(LIMITS)]
 MISMATCH_PLACE = "*Corner crossings and mismatch*, section Mismatch (``make mismatch``)"
 
 ROWS = ["function", "function_tt", "transfer", "transfer_fine", "bandwidth", "offset", "transfer_mismatch",
-        "transfer_mismatch_50", "wakeup", "wakeup_rearm", "recovery", "stability", "startup", "powerdown", "active",
-        "xres", "aid_off", "noref", "noref_hold", "model_bandwidth", "model_rx"]
+        "transfer_mismatch_50", "wakeup", "wakeup_rearm", "recovery", "overrange", "stability", "startup", "powerdown",
+        "active", "supply_rejection", "xres", "aid_off", "noref", "noref_hold", "model_bandwidth", "model_rx"]
 MISMATCH_ROWS = f"they are 50-sample mismatch rows, whose figures at every corner are kept in {MISMATCH_PLACE}"
 ROWS_NOT_RUN = {
     "offset": MISMATCH_ROWS,

@@ -114,9 +114,9 @@ its limit names a corner, and a stretch row gates nothing.
 
 .. begin generated: rows
 
-====================  ===========================  =========================================================================================================================================
+====================  ===========================  =============================================================================================================================================
 Row                   Limit                        Definition
-====================  ===========================  =========================================================================================================================================
+====================  ===========================  =============================================================================================================================================
 function              at most 0                    checks missed by the whole macro in a transient from enable through a staircase on Y
 function_tt           at most 0 at tt              checks missed by the whole macro in a transient from enable through a staircase on Y
 transfer              at most 2 %                  Z/X current transfer, worst \|iZ/iX - 1\| for X currents of 5 to 50 uA
@@ -128,17 +128,19 @@ transfer_mismatch_50  at least -2, at most 2 %     Z/X current transfer error at
 wakeup                at most 200 ns               from the enable edge until the Z current stays within 1% of its final value, vy 0.3 V
 wakeup_rearm          at most 200 ns               from the enable edge that ends a 5 ns low pulse until the Z current stays within 1% of its final value, vy 0.3 V
 recovery              at most 200 ns               from the edge that returns Y to 0.3 V after 1 us at -0.3 V until the Z current stays within 1% of its final value, vy 0.3 V
+overrange             at most 200 ns               from the edge that returns the Y source to 0.3 V after 1 us at VDD until the Z current stays within 1% of its final value
 stability             at most 1 dB                 peaking of the responses from the Y source to X and to the buffer output, the start-up kick loop included at 0.01 V, vy 0.01, 0.05, 0.5 V
 startup               at most 10 mV                \|Vx - Vy\| after a slow supply ramp with EN high, so a conveyor left in its zero-current state fails, vy 0.05, 0.5 V
 powerdown             at most 3 uA at ff_hot       supply current with EN low, taken from a transient, bench reference current excluded, vy 0.5 V
 active                at most 0.6 mA at tt         supply current with EN high, taken from a transient, bench reference current excluded, vy 0.5 V
+supply_rejection      at most -30 dB               gain from ripple at the VDD pin to OUT at 1 MHz, vy 0.3 V; -30 dB keeps 100 mV of ripple within 3.2 mV at OUT, under 1.5% of the 0.225 V span
 xres                  at most 20 ohm, stretch      small-signal resistance seen into X with Y held, worst over 5 to 50 uA
 aid_off               at most -150 mV at ss_hot    gate-source voltage of the slew aid's follower MN32 at light load, mean plus 3 sigma of mismatch, vy 0, 0.01 V, 50 mismatch samples
 noref                 at least -10, at most 10 mV  VDD - OUT at the end of each plateau of a staircase on Y with IREF open and EN high, worst either way
 noref_hold            at most 200 ns               from the enable edge with IREF open until OUT stays within 50 mV below VDD, within the wake-up row's 200 ns
 model_bandwidth       at most 10 % at tt           \|model bandwidth / transistor bandwidth - 1\|, model fitted to block benches run at the same corner
 model_rx              at most 200 ohm at tt        X resistance of the fitted model at vy 0.3 V; 200 ohm is 2% of Rx, so the X voltage under load stays within the transfer row's 2%
-====================  ===========================  =========================================================================================================================================
+====================  ===========================  =============================================================================================================================================
 
 .. end generated: rows
 
@@ -164,10 +166,12 @@ transfer_mismatch_50  at least -2, at most 2 %     not run       not run
 wakeup                at most 200 ns               58.1          69.5
 wakeup_rearm          at most 200 ns               54.2          54.3
 recovery              at most 200 ns               82.2          140
+overrange             at most 200 ns               28.8          28.2
 stability             at most 1 dB                 0             0
 startup               at most 10 mV                2.95          2.95
 powerdown             at most 3 uA at ff_hot       0.001         0.001
 active                at most 0.6 mA at tt         0.333         0.333
+supply_rejection      at most -30 dB               -38.9         -39.2
 xres                  at most 20 ohm, stretch      184 (missed)  184 (missed)
 aid_off               at most -150 mV at ss_hot    not run       not run
 noref                 at least -10, at most 10 mV  -0.000707     -0.00464
@@ -192,10 +196,12 @@ transfer_mismatch_50  at least -2, at most 2 %     not run         not run
 wakeup                at most 200 ns               83.2            98.4
 wakeup_rearm          at most 200 ns               57.9            57.3
 recovery              at most 200 ns               84.8            152
+overrange             at most 200 ns               29.8            29.2
 stability             at most 1 dB                 0               0
 startup               at most 10 mV                4.29            4.29
 powerdown             at most 3 uA at ff_hot       8.51e-05        8.51e-05
 active                at most 0.6 mA at tt         0.303           0.303
+supply_rejection      at most -30 dB               -35.2           -35.4
 xres                  at most 20 ohm, stretch      143 (missed)    143 (missed)
 aid_off               at most -150 mV at ss_hot    not run         not run
 noref                 at least -10, at most 10 mV  0.00189         -0.16
@@ -220,10 +226,12 @@ transfer_mismatch_50  at least -2, at most 2 %     not run       not run
 wakeup                at most 200 ns               65.1          81.7
 wakeup_rearm          at most 200 ns               57.5          57.6
 recovery              at most 200 ns               107           159
+overrange             at most 200 ns               34.8          33.8
 stability             at most 1 dB                 0             0
 startup               at most 10 mV                3.47          3.47
 powerdown             at most 3 uA at ff_hot       0.0393        0.0393
 active                at most 0.6 mA at tt         0.298         0.298
+supply_rejection      at most -30 dB               -37.1         -37.4
 xres                  at most 20 ohm, stretch      235 (missed)  235 (missed)
 aid_off               at most -150 mV at ss_hot    not run       not run
 noref                 at least -10, at most 10 mV  -0.00583      0.00326
@@ -248,10 +256,12 @@ transfer_mismatch_50  at least -2, at most 2 %     not run         not run
 wakeup                at most 200 ns               57.7            60.1
 wakeup_rearm          at most 200 ns               57.6            58.1
 recovery              at most 200 ns               97.8            151
+overrange             at most 200 ns               33.2            33.2
 stability             at most 1 dB                 0               0
 startup               at most 10 mV                5.09            5.09
 powerdown             at most 3 uA at ff_hot       1.04            1.04
 active                at most 0.6 mA at tt         0.362           0.362
+supply_rejection      at most -30 dB               -37.6           -37.9
 xres                  at most 20 ohm, stretch      299 (missed)    299 (missed)
 aid_off               at most -150 mV at ss_hot    not run         not run
 noref                 at least -10, at most 10 mV  0.00661         0.00547
@@ -276,10 +286,12 @@ transfer_mismatch_50  at least -2, at most 2 %     not run       not run
 wakeup                at most 200 ns               53.3          57.4
 wakeup_rearm          at most 200 ns               52            52.6
 recovery              at most 200 ns               65.2          120
+overrange             at most 200 ns               24.2          23.8
 stability             at most 1 dB                 0             0.0354
 startup               at most 10 mV                2.94          2.94
 powerdown             at most 3 uA at ff_hot       0.000141      0.000141
 active                at most 0.6 mA at tt         0.376         0.376
+supply_rejection      at most -30 dB               -39.8         -40.1
 xres                  at most 20 ohm, stretch      157 (missed)  157 (missed)
 aid_off               at most -150 mV at ss_hot    not run       not run
 noref                 at least -10, at most 10 mV  -0.000481     -0.000357
@@ -596,12 +608,12 @@ Every row not yet met and every part not yet built stands in the pending list, w
 
 .. begin generated: pending
 
-=================================  ==================================================================================================================================================================================================================================================================
+=================================  ==================================================================================================================================================================================================================================================================================
 Item                               Best figure and reason
-=================================  ==================================================================================================================================================================================================================================================================
-ccsense:spec:transfer_mismatch     7.36% at 3 sigma at tt (50 samples, extracted core; 6.6 to 9.3% over the corners) against 2%, out of reach after three recorded attempts; MP3/MP6 mismatch at the gm/I that the D2 pole needs, and 2% would take about 1000 um2 a PMOS with the D2 pole near 3 MHz
-ccsense:spec:transfer_mismatch_50  3.72% at 3 sigma at tt (50 samples, extracted core; 3.1 to 4.9% over the corners) against 2%, out of reach after three recorded attempts; 1.6% needs PMOS units of L 3.2 um, which cut the bandwidth to 8.9 MHz at ss_hot
-=================================  ==================================================================================================================================================================================================================================================================
+=================================  ==================================================================================================================================================================================================================================================================================
+ccsense:spec:transfer_mismatch     8.2% at 3 sigma at tt (50 samples, extracted core; 7.3 to 9.6% over the corners in make mismatch) against 2%, out of reach after three recorded attempts; MP3/MP6 mismatch at the gm/I that the D2 pole needs, and 2% would take about 1000 um2 a PMOS with the D2 pole near 3 MHz
+ccsense:spec:transfer_mismatch_50  3.76% at 3 sigma at tt (50 samples, extracted core; 3.2 to 4.9% over the corners in make mismatch) against 2%, out of reach after three recorded attempts; 1.6% needs PMOS units of L 3.2 um, which cut the bandwidth to 8.9 MHz at ss_hot
+=================================  ==================================================================================================================================================================================================================================================================================
 
 .. end generated: pending
 

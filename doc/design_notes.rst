@@ -222,9 +222,12 @@ Attempt 2
    ss_hot the sigma is 2.18% at 5 uA. A 3-sigma spread of 2% at 5 uA needs
    about 1000 um2 a PMOS, which would bring the D2 pole down to about 3 MHz.
 
-The same units, drawn and extracted, give 7.4% and 3.7% at 3 sigma at tt in
-``signoff run``. ``make mismatch`` on the extracted core gives 6.6 to 9.3%
-at 5 uA and 3.1 to 4.9% at 50 uA over the five corners, worst at ss_cold.
+The same units, drawn and extracted, give 8.2% and 3.8% at 3 sigma at tt in
+``signoff run`` (7.4% and 3.7% before the bias and buffer devices changed
+the mismatch draws). ``make mismatch`` on the extracted core gives 7.3 to
+9.6% at 5 uA and 3.2 to 4.9% at 50 uA over the five corners, worst at
+ss_cold. Each attempt has its record in doc/attempts, which the two rows
+name as out of reach.
 
 Attempt 3
    Every PMOS unit of the bank at L = 3.2 um (128 um2), on the schematic

@@ -229,8 +229,9 @@ designer's expectation. Figures marked extracted come from the drawn core.
        L = 2 um, which lifts PB to about 0.67 V at ss_cold. Extracted,
        OUT/VDD is now -35.4 to -40.1 dB at 1 MHz and -25.8 to -34.5 dB at
        10 MHz, where the ripple of Z itself sets most of the rest.
-     - ``supply`` bench at every corner, which prints the rejection of OUT
-       and Z at 1 and 10 MHz beside the rows.
+     - Project row ``supply_rejection`` (OUT/VDD at most -30 dB at 1 MHz)
+       at every corner, on the ``supply`` bench, which also prints the
+       rejection of OUT at 10 MHz and of Z at 1 and 10 MHz.
    * - L7
      - moderate
      - With IREF open and EN high the buffer had no current, and OUT sat

@@ -36,6 +36,8 @@ The conveyor core is drawn (layout/ccsense_core.tcl) and signed off on its extra
 | wakeup, to 1% of iZ (ns) | 200 | 70 | 98 | 82 | 60 | 57 | |
 | wakeup_rearm, after a 5 ns low pulse on EN (ns) | 200 | 54 | 57 | 58 | 58 | 53 | |
 | recovery, after 1 us of Y at -0.3 V (ns) | 200 | 140 | 152 | 159 | 151 | 120 | |
+| overrange, after 1 us of the Y source at VDD (ns) | 200 | 28 | 29 | 34 | 33 | 24 | |
+| supply_rejection, OUT/VDD at 1 MHz (dB) | at most -30 | -39.2 | -35.4 | -37.4 | -37.9 | -40.1 | |
 | stability, peaking at vy 0.01, 0.05 and 0.5 V (dB) | 1 | 0 | 0 | 0 | 0 | 0.04 | |
 | startup, \|Vx - Vy\| after a 10 us supply ramp (mV) | 10 | 2.9 | 4.3 | 3.5 | 5.1 | 2.9 | |
 | aid_off, MN32 gate-source voltage at vy 0 and 0.01 V, 3 sigma (mV) | at most -150 at ss_hot | | | -409 | | | |
@@ -59,8 +61,6 @@ Testbench figures beside the rows, extracted core:
 | overshoot of iZ after Y returns from -0.3 V (%) | 6.7 | 14.6 | 1.1 | 0.0 | 9.6 |
 | current out of Y while Y is held at -0.3 V (uA) | 114 | 126 | 105 | 105 | 122 |
 | current into Y while the Y source is held at VDD (uA) | 95 | 70 | 76 | 124 | 122 |
-| iZ back within 1% after Y returns from VDD (ns) | 28 | 29 | 34 | 33 | 24 |
-| OUT/VDD at 1 MHz (dB) | -39.2 | -35.4 | -37.4 | -37.9 | -40.1 |
 | OUT/VDD at 10 MHz (dB) | -33.9 | -25.8 | -33.1 | -32.7 | -34.5 |
 | p-well and deep n-well junction leakage in power-down (nA) | 0.006 | 0.006 | 1.2 | 1.1 | 0.005 |
 
@@ -75,6 +75,8 @@ Testbench figures beside the rows, extracted core:
 | wakeup (ns) | 200 | 58 | 83 | 65 | 58 | 53 |
 | wakeup_rearm (ns) | 200 | 54 | 58 | 58 | 58 | 52 |
 | recovery (ns) | 200 | 82 | 85 | 107 | 98 | 65 |
+| overrange (ns) | 200 | 29 | 30 | 35 | 33 | 24 |
+| supply_rejection (dB) | at most -30 | -38.9 | -35.2 | -37.1 | -37.6 | -39.8 |
 | stability (dB) | 1 | 0 | 0 | 0 | 0 | 0 |
 | startup (mV) | 10 | 2.9 | 4.3 | 3.5 | 5.1 | 2.9 |
 | powerdown (uA) | 3 at ff_hot | | | | 1.04 | |
