@@ -326,13 +326,13 @@ def test_core_roles_from_the_netlist(tmp_path):
 # rawfile and decks
 
 def test_read_raw_known_values():
-    vectors = fit.read_raw(os.path.join(CASES, "model_noise.raw"))
+    vectors = fit.read_raw(os.path.join(CASES, "model_noise_rawfile.txt"))
     assert list(vectors) == ["frequency", "onoise_spectrum", "onoise_rysrc"]
     assert vectors["frequency"].tolist() == [1e3, 1e4]
     assert vectors["onoise_spectrum"].tolist() == [4e-7, 1.5e-7]
 
 
-@pytest.mark.parametrize("case", ["model_noise_garbled.raw", "model_noise_short.raw", "missing.raw"])
+@pytest.mark.parametrize("case", ["model_noise_rawfile_garbled.txt", "model_noise_rawfile_short.txt", "missing.txt"])
 def test_read_raw_bad_input_fails(case):
     with pytest.raises(FitError):
         fit.read_raw(os.path.join(CASES, case))
