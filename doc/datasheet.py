@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from ccsense.measure import MeasureError, final_value, plateau_ends, read_table, rising_edges  # noqa: E402
-from sweeps.tables import netlists, number, own_corners, parse_bench, parse_rows, table  # noqa: E402
+from sweeps.tables import netlists, number, own_corners, parse_bench, parse_rows, row_specs, table  # noqa: E402
 
 GENERATOR = "doc/datasheet.py"
 DATASHEET = ROOT / "doc" / "datasheet.rst"
@@ -313,15 +313,6 @@ def worst_magnitude(values):
 def config_benches(path):
     with open(ROOT / path, "rb") as handle:
         return [bench["name"] for bench in tomllib.load(handle).get("bench", [])]
-
-
-def row_specs():
-    specs = {}
-    for path in (LIMITS, CONFIG):
-        with open(ROOT / path, "rb") as handle:
-            for spec in tomllib.load(handle).get("spec", []):
-                specs[spec["name"]] = spec
-    return specs
 
 
 def simulate(config, benches, corners, out, options=()):

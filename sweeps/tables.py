@@ -85,13 +85,18 @@ def spread(pair):
     return (low + high) / 2, (high - low) / 6, low, high
 
 
-def stretch_rows(paths=("signoff/ccsense.limits.toml", "signoff/ccsense.toml")):
-    """Names of the stretch rows, from the configuration, since signoff's row lines do not mark them."""
-    names = set()
+def row_specs(paths=("signoff/ccsense.limits.toml", "signoff/ccsense.toml")):
+    """Every [[spec]] row of the configuration, by name."""
+    specs = {}
     for path in paths:
         with open(ROOT / path, "rb") as handle:
-            names.update(spec["name"] for spec in tomllib.load(handle).get("spec", []) if spec.get("stretch"))
-    return names
+            specs.update((spec["name"], spec) for spec in tomllib.load(handle).get("spec", []))
+    return specs
+
+
+def stretch_rows():
+    """Names of the stretch rows, from the configuration, since signoff's row lines do not mark them."""
+    return {name for name, spec in row_specs().items() if spec.get("stretch")}
 
 
 def own_corners(path):
