@@ -21,7 +21,7 @@ from scipy.optimize import least_squares
 
 from ccsense import model
 from ccsense.measure import MeasureError, f3db, read_table
-from ccsense.model import BOLTZMANN, TWO_PI, Conveyor, ModelError, Noise, integrated_noise
+from ccsense.model import TWO_PI, Conveyor, ModelError, Noise, integrated_noise
 
 ROOT = Path(__file__).resolve().parent.parent
 VY = 0.3
@@ -297,7 +297,7 @@ def noise_generators(vectors):
 
 
 def core_roles(netlist):
-    """Role of each device of ccsense_core: 'follower' for MN1 and MN2, else 'core'."""
+    """Noise group of each device of ccsense_core: 'followers' for MN1 and MN2, else 'mirror'."""
     text = Path(netlist).read_text()
     body = re.search(r"^\s*\.subckt\s+ccsense_core\b.*?$(.*?)^\s*\.ends", text,
                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
@@ -422,11 +422,9 @@ def build_model(folder, temperature):
     zport = complex_table(folder / "zport.dat", ["yo"])
     sweep = read_table(folder / "sweep.dat", ["vy", "vx", "vz", "iy", "ix", "iz"])
 
-    # rx from the x port first, since the dc fit of beta needs it
-    rx_guess = float(xport["zx"][0].real)
-    dc = fit_dc(sweep, rx_guess)
+    # rx is the x port at its lowest frequency, which the dc fit of beta needs
+    dc = fit_dc(sweep, float(xport["zx"][0].real))
     ports, errors = fit_ports(gains, xport, yport, zport, dc["rx_load"], dc["rz_load"], 1e3)
-    dc = fit_dc(sweep, ports["rx"])
     conveyor = Conveyor(**dc, **ports, temperature=temperature)
     return conveyor, errors
 
@@ -436,8 +434,7 @@ def report(conveyor, errors, f3db_transistors, noise):
     frequency = noise["frequency"]
     model_noise = conveyor.output_noise(frequency)
     at = {spot: int(np.argmin(np.abs(frequency - spot))) for spot in (1e6, 1e7)}
-    rx_thermal = 4 * BOLTZMANN * conveyor.temperature * conveyor.rx_load
-    rz_thermal = 4 * BOLTZMANN * conveyor.temperature / conveyor.rz_load
+    thermal = conveyor.thermal_noise()
     figures = {
         "bw_error_pct": 100 * abs(f3db_model / f3db_transistors - 1),
         "f3db_transistors_mhz": f3db_transistors / 1e6,
@@ -468,13 +465,13 @@ def report(conveyor, errors, f3db_transistors, noise):
         "cgs_buffer_ff": conveyor.cgs_buffer * 1e15,
         "rx_load_kohm": conveyor.rx_load / 1e3,
         "rz_load_kohm": conveyor.rz_load / 1e3,
-        "transfer_error_pct": float(np.max(np.abs(conveyor.transfer_error(np.linspace(5e-6, 50e-6, 46))))),
+        "transfer_error_pct": conveyor.worst_transfer_error(),
         "follower_noise_nv": math.sqrt(conveyor.follower_noise.white) * 1e9,
         "mirror_noise_pa": math.sqrt(conveyor.mirror_noise.white) * 1e12,
         "buffer_noise_nv": math.sqrt(conveyor.buffer_noise.white) * 1e9,
         "bias_noise_nv": math.sqrt(conveyor.bias_noise.white) * 1e9,
-        "rx_noise_ratio": conveyor.rx_noise.white / rx_thermal,
-        "rz_noise_ratio": conveyor.rz_noise.white / rz_thermal,
+        "rx_noise_ratio": conveyor.rx_noise.white / thermal["rx"].white,
+        "rz_noise_ratio": conveyor.rz_noise.white / thermal["rz"].white,
         "noise_transistors_1mhz_nv": noise["onoise_spectrum"][at[1e6]] * 1e9,
         "noise_model_1mhz_nv": model_noise[at[1e6]] * 1e9,
         "noise_error_10mhz_pct": 100 * (model_noise[at[1e7]] / noise["onoise_spectrum"][at[1e7]] - 1),

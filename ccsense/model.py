@@ -14,6 +14,8 @@ from dataclasses import asdict, dataclass, fields, replace
 
 import numpy as np
 
+from ccsense.measure import f3db
+
 BOLTZMANN = 1.380649e-23
 TWO_PI = 2 * math.pi
 
@@ -214,16 +216,7 @@ class Conveyor:
         """-3 dB frequency from the y source to out, against the response at start."""
         frequency = np.logspace(math.log10(start), math.log10(stop),
                                 int(points_per_decade * math.log10(stop / start)) + 1)
-        magnitude = np.abs(self.transfer(frequency))
-        level = magnitude[0] / math.sqrt(2)
-        below = np.nonzero(magnitude < level)[0]
-        if len(below) == 0:
-            raise ModelError(f"model response stays within 3 dB up to {stop:g} Hz")
-        index = below[0]
-        share = (math.log(level) - math.log(magnitude[index - 1])) / (
-            math.log(magnitude[index]) - math.log(magnitude[index - 1]))
-        return math.exp(math.log(frequency[index - 1])
-                        + share * (math.log(frequency[index]) - math.log(frequency[index - 1])))
+        return f3db(frequency, np.abs(self.transfer(frequency)))
 
     # dc
 
@@ -239,24 +232,29 @@ class Conveyor:
         ix = np.asarray(ix, dtype=float)
         return 100 * (self.z_current(ix) / ix - 1)
 
-    def x_offset(self, vy):
-        """vx - vy at the y pin."""
-        vy = np.asarray(vy, dtype=float)
-        return (self.beta - 1) * vy + self.offset - self.rx * self.x_current(vy)
+    def worst_transfer_error(self, low=5e-6, high=50e-6, points=91):
+        """Worst |iZ/iX - 1| in % over iX from low to high."""
+        return float(np.max(np.abs(self.transfer_error(np.linspace(low, high, points)))))
 
     # noise
+
+    def thermal_noise(self):
+        """Thermal noise of Rx and the source as series voltages, of Rz as a current."""
+        kt4 = 4 * BOLTZMANN * self.temperature
+        return {"rx": Noise(kt4 * self.rx_load, 0.0), "rz": Noise(kt4 / self.rz_load, 0.0),
+                "source": Noise(kt4 * self.source, 0.0)}
 
     def noise_terms(self, frequency):
         """Output noise density of each group, in V^2/Hz."""
         frequency = np.asarray(frequency, dtype=float)
         s = 2j * math.pi * frequency
-        kt4 = 4 * BOLTZMANN * self.temperature
-        rx_noise = self.rx_noise or Noise(kt4 * self.rx_load, 0.0)
-        rz_noise = self.rz_noise or Noise(kt4 / self.rz_load, 0.0)
+        thermal = self.thermal_noise()
+        rx_noise = self.rx_noise or thermal["rx"]
+        rz_noise = self.rz_noise or thermal["rz"]
         x_gain = np.abs(self.x_path(s)) ** 2
         z_gain = np.abs(self.z_path(s)) ** 2
         return {
-            "source": kt4 * self.source * np.abs(self.transfer(frequency)) ** 2,
+            "source": thermal["source"].white * np.abs(self.transfer(frequency)) ** 2,
             "followers": self.follower_noise.density(frequency) * x_gain,
             "rx": rx_noise.density(frequency) * x_gain,
             "mirror": self.mirror_noise.density(frequency) * z_gain,
@@ -268,9 +266,6 @@ class Conveyor:
     def output_noise(self, frequency):
         """Output noise density at out, in V/sqrt(Hz)."""
         return np.sqrt(sum(self.noise_terms(frequency).values()))
-
-    def with_parameter(self, name, value):
-        return replace(self, **{name: value})
 
     def to_dict(self):
         return asdict(self)

@@ -34,10 +34,7 @@ def transfer_record(conveyor, vy=INPUT):
     ix = conveyor.x_current(vy)
     if np.any(ix <= 0):
         raise ModelError("the model gives no x current at the bottom of the input range")
-    error = conveyor.transfer_error(ix)
-    fine = np.linspace(*WINDOW, 91)
-    worst = float(np.max(np.abs(conveyor.transfer_error(fine))))
-    return {"ix": ix, "error": error, "worst": worst}
+    return {"ix": ix, "error": conveyor.transfer_error(ix), "worst": conveyor.worst_transfer_error(*WINDOW)}
 
 
 def noise_record(conveyor):

@@ -149,7 +149,7 @@ def test_fit_recovers_a_known_conveyor(tmp_path):
 @pytest.mark.parametrize("name", ["f_d2", "f_buffer", "lx", "cgs_buffer"])
 def test_fit_follows_a_factor_of_two(tmp_path, name):
     truth = typical()
-    changed = truth.with_parameter(name, 2 * getattr(truth, name))
+    changed = replace(truth, **{name: 2 * getattr(truth, name)})
     write_benches(tmp_path, changed)
     fitted, _ = fit.build_model(tmp_path, truth.temperature)
     assert getattr(fitted, name) / getattr(truth, name) == pytest.approx(2.0, rel=0.05)
@@ -158,7 +158,7 @@ def test_fit_follows_a_factor_of_two(tmp_path, name):
 @pytest.mark.parametrize("name, factor", [("f_d2", 2.0), ("f_d2", 0.5), ("f_buffer", 0.5), ("cgs_buffer", 2.0)])
 def test_factor_of_two_moves_the_bandwidth_past_the_row(name, factor):
     truth = typical()
-    wrong = truth.with_parameter(name, factor * getattr(truth, name))
+    wrong = replace(truth, **{name: factor * getattr(truth, name)})
     assert abs(wrong.bandwidth() / truth.bandwidth() - 1) > 0.10
 
 
