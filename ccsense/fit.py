@@ -416,7 +416,7 @@ def simulate(deck, folder, header, netlist):
 
 
 def build_model(folder, temperature):
-    gains = complex_table(folder / "gains.dat", ["hy", "hx", "alpha", "vzix", "hb", "yb", "hout"])
+    gains = complex_table(folder / "gains.dat", ["hx", "alpha", "vzix", "hb", "yb"])
     xport = complex_table(folder / "xport.dat", ["zx"])
     yport = complex_table(folder / "yport.dat", ["yy"])
     zport = complex_table(folder / "zport.dat", ["yo"])

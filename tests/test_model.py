@@ -112,13 +112,11 @@ def write_benches(folder, conveyor):
     gain = conveyor.current_gain(s)
     vzix = gain * conveyor.z_impedance(s)
     write_complex(folder / "gains.dat", FREQUENCY, {
-        "hy": conveyor.y_share(s),
         "hx": conveyor.voltage_gain(s) * conveyor.rx_load / (conveyor.x_impedance(s) + conveyor.rx_load),
         "alpha": gain - conveyor.z_admittance(s) * vzix,
         "vzix": vzix,
         "hb": conveyor.buffer_response(s),
         "yb": conveyor.buffer_admittance(s),
-        "hout": conveyor.transfer(FREQUENCY),
     })
     write_complex(folder / "xport.dat", FREQUENCY, {"zx": conveyor.x_impedance(s)})
     write_complex(folder / "yport.dat", FREQUENCY, {"yy": conveyor.y_admittance(s)})

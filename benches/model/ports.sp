@@ -31,7 +31,7 @@ iinjecty 0 y dc 0 ac 0
 iinjectz 0 z dc 0 ac 0
 
 .control
-save v(ycore) v(x) v(z) v(out) v(ysrc) i(vyport) i(vxport) i(vzport) i(vbufferin)
+save v(ycore) v(x) v(z) v(out) i(vyport) i(vxport) i(vzport) i(vbufferin)
 
 * gains from the y source
 alter vysrc ac = 1
@@ -41,8 +41,6 @@ let alpha = i(vzport) / i(vxport)
 let vzix = v(z) / i(vxport)
 let hb = v(out) / v(z)
 let yb = i(vbufferin) / v(z)
-let hout = v(out) / v(ysrc)
-let hy = v(ycore) / v(ysrc)
 let hx_re = real(hx)
 let hx_im = imag(hx)
 let alpha_re = real(alpha)
@@ -53,13 +51,9 @@ let hb_re = real(hb)
 let hb_im = imag(hb)
 let yb_re = real(yb)
 let yb_im = imag(yb)
-let hout_re = real(hout)
-let hout_im = imag(hout)
-let hy_re = real(hy)
-let hy_im = imag(hy)
 set wr_singlescale
 set wr_vecnames
-wrdata gains.dat hy_re hy_im hx_re hx_im alpha_re alpha_im vzix_re vzix_im hb_re hb_im yb_re yb_im hout_re hout_im
+wrdata gains.dat hx_re hx_im alpha_re alpha_im vzix_re vzix_im hb_re hb_im yb_re yb_im
 
 * x, y and z seen into the core
 alter vysrc ac = 0
