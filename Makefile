@@ -1,16 +1,37 @@
-PYTHON ?= python3
+# the project's Python lives in its own environment, and signoff's scripts find it first on PATH
+VENV := build/venv
+VENV_READY := $(VENV)/ready
+BASE_PYTHON ?= python3
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+# KLayout's Python module, for layout-png only
 PYTHON_EXE ?= python3
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function transfer bandwidth stability offset wakeup wakeup_rearm startup powerdown active xres recovery overrange supply noref model
 CORNER ?= tt
 SWEEP_OPTIONS ?=
 GDS := build/layout/ccsense_core.gds
+MODEL_TEXT := build/model-corners/model.txt
+MODEL_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
 
-.PHONY: all build layout layout-png pytest signoff test tt sim pending crossings mismatch sweeps datasheet model-corners linearity clean
+.PHONY: all venv build layout layout-png pytest signoff test tt sim pending crossings mismatch sweeps datasheet model-corners linearity clean
+
+# a failed automatic model run leaves no model.txt behind, so the next datasheet reruns it
+.DELETE_ON_ERROR:
 
 all: build layout
 
-build:
+# an existing environment is kept and only brought up to requirements.txt
+venv: $(VENV_READY)
+
+$(VENV_READY): requirements.txt
+	test -x $(PYTHON) || $(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+	touch $@
+
+build: $(VENV_READY)
 	$(PYTHON) -m compileall -q ccsense
 
 # drawn core, Magic in batch from the kit's generators
@@ -21,6 +42,9 @@ layout:
 	test -s $(GDS)
 
 layout-png: layout
+	@$(PYTHON_EXE) -c "import klayout.lay" || { \
+		echo "layout-png: '$(PYTHON_EXE)' cannot import klayout.lay; set PYTHON_EXE to a Python with KLayout's module" >&2; \
+		exit 1; }
 	$(PYTHON_EXE) layout/plot_layout.py $(GDS) doc/ccsense_core_layout.png
 
 pytest: build
@@ -54,19 +78,25 @@ mismatch: build layout
 
 sweeps: crossings mismatch
 
-# the model bench at every corner, its output kept for the datasheet
-MODEL_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
+# the model bench at every corner, its output kept for the datasheet, failures too
+define run-model-corners
+mkdir -p $(dir $(MODEL_TEXT))
+signoff sim signoff/ccsense.toml model --corner $(MODEL_CORNERS) -j 3 --out build/model-corners/runs \
+	> $(MODEL_TEXT) 2>&1; status=$$?; cat $(MODEL_TEXT); exit $$status
+endef
+
 model-corners: build layout
-	mkdir -p build/model-corners
-	signoff sim signoff/ccsense.toml model --corner $(MODEL_CORNERS) -j 3 --out build/model-corners/runs \
-		> build/model-corners/model.txt 2>&1; status=$$?; cat build/model-corners/model.txt; exit $$status
+	$(run-model-corners)
+
+$(MODEL_TEXT): | build layout
+	$(run-model-corners)
 
 # transfer over the input range and noise to 100 MHz from the fitted model, written to doc/linearity.rst
 linearity: build layout
 	$(PYTHON) sweeps/linearity.py
 
-# datasheet outside CI, tables and plots from its own runs, so PYTHON needs matplotlib
-datasheet: build layout layout-png
+# datasheet outside CI, tables and plots from its own runs and from the model at every corner
+datasheet: build layout layout-png $(MODEL_TEXT)
 	$(PYTHON) doc/datasheet.py
 
 clean:

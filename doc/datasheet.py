@@ -29,6 +29,7 @@ JOBS = "2"
 BENCHES = ["function", "transfer", "bandwidth", "wakeup", "wakeup_rearm", "recovery", "overrange", "stability",
            "startup", "powerdown", "active", "xres", "supply", "noref"]
 VY_SWEEP = [0.05, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5]
+WAKEUP_VY = [0.05, 0.1, 0.3]
 CORNERS = [corner["name"] for corner in own_corners(LIMITS)]
 MISMATCH_PLACE = "*Corner crossings and mismatch*, section Mismatch (``make mismatch``)"
 
@@ -253,6 +254,25 @@ def wakeup_curve(data):
     return (t - edges[0]) * 1e9, data["iz"] * 1e6, data["iz"] / final
 
 
+def wakeup_settles(stdout, corners, levels):
+    """Settling time in ns of the wakeup testbench at each (corner, vy), from one run's output."""
+    settles = {}
+    for corner in corners:
+        for vy in levels:
+            figures = bench_figures(stdout, "wakeup", corner, f"vy={vy:g}")
+            if "settle_ns" not in figures:
+                raise DatasheetError(f"wakeup at {corner}, vy {vy:g} V printed no settle_ns")
+            settles[corner, vy] = figures["settle_ns"]
+    return settles
+
+
+def wakeup_span(settles, least=300.0, most=1000.0):
+    """End of the time axis in ns, past the slowest settling but within the testbench's 1 us after the edge."""
+    if not settles:
+        raise DatasheetError("no wake-up settling time to show")
+    return min(most, max(least, 1.15 * max(settles.values())))
+
+
 def out_plateaus(data, figures):
     """(Y source level, OUT) at each plateau of the staircase, OUT as the bench printed it."""
     levels = [level for level, _ in plateau_ends(data["time"], data["vsrc"])]
@@ -380,6 +400,7 @@ class Datasheet:
         self.schematic = {}
         self.extracted = {}
         self.sweep = None
+        self.wakeup = None
         self.junction = None
         self.noise = None
         self.groups = {}
@@ -395,13 +416,17 @@ class Datasheet:
         if "bandwidth" in self.known:
             self.sweep = simulate(CONFIG, ["bandwidth"], CORNERS, f"{BUILD}/bandwidth_vy",
                                   ["--at", "vy=" + ",".join(f"{vy:g}" for vy in VY_SWEEP)])
+        if "wakeup" in self.known:
+            self.wakeup = simulate(CONFIG, ["wakeup"], CORNERS, f"{BUILD}/wakeup_vy",
+                                   ["--at", "vy=" + ",".join(f"{vy:g}" for vy in WAKEUP_VY)])
         if "junction" in config_benches(CORE_CONFIG):
             self.junction = simulate(CORE_CONFIG, ["junction"], CORNERS, f"{BUILD}/junction")
         if "model" in self.known:
             self.noise = simulate(CONFIG, ["model"], ["tt"], f"{BUILD}/model")
         self.groups = {"schematic runs": list(self.schematic.values()),
                        "extracted runs": list(self.extracted.values()),
-                       "bandwidth sweep": [self.sweep], "junction run": [self.junction], "noise run": [self.noise]}
+                       "bandwidth sweep": [self.sweep], "wake-up sweep": [self.wakeup],
+                       "junction run": [self.junction], "noise run": [self.noise]}
         self.groups = {name: runs for name, runs in self.groups.items() if None not in runs}
         for runs in self.groups.values():
             for run in runs:
@@ -754,27 +779,34 @@ class Datasheet:
         return source("extracted runs")
 
     def draw_wakeup(self):
+        if self.wakeup is None:
+            raise DatasheetError(self.absent.get("wakeup", "the wake-up sweep was not run"))
+        settles = wakeup_settles(self.wakeup.stdout, CORNERS, WAKEUP_VY)
         plt = pyplot()
-        figure, (upper, middle, lower) = plt.subplots(3, 1, figsize=(6, 5), sharex=True)
-        for corner in CORNERS:
-            run = self.extracted[corner]
-            data = read_table(data_file(run, "wakeup", corner, "vy=0.3"), ["time", "en", "iz", "vdd", "out"])
-            since, current, ratio = wakeup_curve(data)
-            upper.plot(since, current, color=COLOURS[corner], label=corner)
-            middle.plot(since, 100 * (ratio - 1), color=COLOURS[corner])
-            lower.plot(since, data["out"], color=COLOURS[corner])
-            settle = bench_figures(run.stdout, "wakeup", corner, "vy=0.3")["settle_ns"]
-            middle.axvline(settle, color=COLOURS[corner], linewidth=0.6, linestyle=":")
-        middle.axhspan(-1, 1, color="0.9", zorder=0)
-        for axes in (upper, middle, lower):
-            axes.axvline(200, color="tab:red", linestyle="--", linewidth=1)
-            axes.grid(True, linewidth=0.3)
-        upper.set(ylabel="iZ (uA)")
-        middle.set(ylabel="iZ / final - 1 (%)", ylim=(-5, 5))
-        lower.set(xlabel="time from the EN edge (ns)", ylabel="OUT (V)", xlim=(-20, 300))
-        upper.legend(fontsize=7, ncol=3, loc="lower right")
+        figure, panels = plt.subplots(3, len(WAKEUP_VY), figsize=(9, 6), sharex=True)
+        for column, vy in enumerate(WAKEUP_VY):
+            upper, middle, lower = panels[:, column]
+            for corner in CORNERS:
+                data = read_table(data_file(self.wakeup, "wakeup", corner, f"vy={vy:g}"),
+                                  ["time", "en", "iz", "vdd", "out"])
+                since, current, ratio = wakeup_curve(data)
+                upper.plot(since, current, color=COLOURS[corner], label=corner)
+                middle.plot(since, 100 * (ratio - 1), color=COLOURS[corner])
+                lower.plot(since, data["out"], color=COLOURS[corner])
+                middle.axvline(settles[corner, vy], color=COLOURS[corner], linewidth=0.6, linestyle=":")
+            middle.axhspan(-1, 1, color="0.9", zorder=0)
+            for axes in (upper, middle, lower):
+                axes.axvline(200, color="tab:red", linestyle="--", linewidth=1)
+                axes.grid(True, linewidth=0.3)
+            upper.set_title(f"vy {vy:g} V", fontsize=9)
+            middle.set(ylim=(-5, 5))
+            lower.set(xlabel="time from the EN edge (ns)", xlim=(-20, wakeup_span(settles)))
+        panels[0, 0].set(ylabel="iZ (uA)")
+        panels[1, 0].set(ylabel="iZ / final - 1 (%)")
+        panels[2, 0].set(ylabel="OUT (V)")
+        panels[0, -1].legend(fontsize=7, ncol=2, loc="lower right")
         save(figure, "wakeup.png", "extracted core")
-        return source("extracted runs")
+        return source("wake-up sweep")
 
     def draw_noise(self):
         if self.noise is None:
@@ -830,9 +862,10 @@ class Datasheet:
             "noise": self.plot("noise.png", self.draw_noise,
                                "Output noise density at OUT at tt, from the transistors' .noise and from the model."),
             "wakeup": self.plot("wakeup.png", self.draw_wakeup,
-                                "Z current after the rising edge of EN at vy 0.3 V (top), its distance from the "
-                                "final value with the 1% band (middle), and OUT (bottom). Dotted lines mark each "
-                                "corner's settling time, the dashed line the 200 ns limit."),
+                                "Z current after the rising edge of EN (top), its distance from the final value "
+                                "with the 1% band (middle), and OUT (bottom), at vy 0.05, 0.1 and 0.3 V from left "
+                                "to right. Dotted lines mark each corner's settling time, the dashed line the "
+                                "200 ns limit."),
             "powerdown": self.block_powerdown(),
             "model": self.block_model(model),
             "pending": self.block_pending(),

@@ -179,6 +179,37 @@ def test_wakeup_curve_needs_a_rising_edge():
         datasheet.wakeup_curve({"time": t, "en": falling, "iz": np.full_like(t, 1e-5), "vdd": np.full_like(t, 1.8)})
 
 
+@pytest.mark.parametrize("corners", [["tt", "ss_cold"], ["ss_cold", "tt"]])
+def test_wakeup_settles_by_corner_and_vy(corners):
+    settles = datasheet.wakeup_settles(case("datasheet_wakeup.txt"), corners, [0.05, 0.1, 0.3])
+    assert len(settles) == 6
+    assert settles["tt", 0.05] == 482.45 and settles["tt", 0.1] == 204.46 and settles["tt", 0.3] == 69.452
+    assert settles["ss_cold", 0.05] == 805.2 and settles["ss_cold", 0.3] == 98.4
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("wakeup tt vy=0.1: settle_ns=204.46\n", ""), "0 lines"),
+    (lambda text: text + "wakeup ss_cold vy=0.1: settle_ns=390.7\n", "2 lines"),
+    (lambda text: text.replace("settle_ns=98.4", "settle_ns=9B.4"), "unparsed"),
+    (lambda text: text.replace("vy=0.05: settle_ns=482.45", "vy=0.05: overshoot_pct=3"), "no settle_ns"),
+])
+def test_wakeup_settles_missing_repeated_or_garbled_fail(edit, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.wakeup_settles(edit(case("datasheet_wakeup.txt")), ["tt", "ss_cold"], [0.05, 0.1, 0.3])
+
+
+@pytest.mark.parametrize("order", [[("a", 0.05), ("b", 0.3)], [("b", 0.3), ("a", 0.05)]])
+def test_wakeup_span_follows_the_slowest_in_both_orders(order):
+    slow = {("a", 0.05): 500.0, ("b", 0.3): 70.0}
+    assert datasheet.wakeup_span({key: slow[key] for key in order}) == pytest.approx(575.0)
+    fast = {("a", 0.05): 90.0, ("b", 0.3): 60.0}
+    assert datasheet.wakeup_span({key: fast[key] for key in order}) == 300.0
+    stuck = {("a", 0.05): 2000.0, ("b", 0.3): 60.0}
+    assert datasheet.wakeup_span({key: stuck[key] for key in order}) == 1000.0
+    with pytest.raises(DatasheetError):
+        datasheet.wakeup_span({})
+
+
 def staircase(levels, width=600e-9, rise=10e-9):
     times, values = [0.0], [levels[0]]
     for index, level in enumerate(levels):

@@ -135,6 +135,8 @@ The top level holds Rx, Rz and the wire-load estimates of its nets. Rx is two Rz
 
 ## Use
 
+Every target that runs Python first makes the virtual environment build/venv from requirements.txt, when it is missing or older than that file, and puts build/venv/bin first on `PATH`, so the `python3` of signoff's scripts and command testbenches is the project's own. An existing build/venv is kept and only brought up to requirements.txt.
+
 The layout of the core is built from its script into build/layout/ccsense_core.gds, which every simulation of the macro then extracts:
 
     make layout
@@ -147,16 +149,17 @@ The tests (the measurement tests in pytest, the layout, then `signoff run` on ea
 
     make test
 
-`signoff run` also plants three faults, each a patch in tests/faults/ applied to a copy: MP6 widened against MP3 (caught by the transfer row), the cascode gates of MP4 tied to their own drain (caught by model_rx on the fitted model) and the core's p-well tap moved to Y (caught by LVS). `.ci/run` installs the Python packages into `build/venv` and runs `make test`. A single testbench at one corner runs with `make sim BENCH=wakeup CORNER=ss_cold`. Two sweeps run outside CI and rewrite their sections of *Corner crossings and mismatch*: `make crossings` (the four crossings, about 2 minutes) and `make mismatch` (50 samples at every corner, about 10 minutes on 3 cores). `make layout-png` redraws the picture of the core.
+`signoff run` also plants three faults, each a patch in tests/faults/ applied to a copy: MP6 widened against MP3 (caught by the transfer row), the cascode gates of MP4 tied to their own drain (caught by model_rx on the fitted model) and the core's p-well tap moved to Y (caught by LVS). `.ci/run` installs python3-venv where the Python lacks ensurepip and runs `make test`. A single testbench at one corner runs with `make sim BENCH=wakeup CORNER=ss_cold`. Two sweeps run outside CI and rewrite their sections of *Corner crossings and mismatch*: `make crossings` (the four crossings, about 2 minutes) and `make mismatch` (50 samples at every corner, about 10 minutes on 3 cores). `make layout-png` redraws the picture of the core.
 
-The model testbench runs at every corner with `make model-corners` (about a minute on 3 cores), which keeps its output in build/model-corners/model.txt, failures too. `make linearity` evaluates the fitted model at every corner for the transfer over the whole input range and the output noise to 100 MHz, and rewrites *Linearity and noise of the model*. `make datasheet` reruns every testbench at every corner on both netlists, the bandwidth against Vy and the noise, and rewrites the generated tables and plots of the *Datasheet* (about 6 minutes on 2 cores, after `make model-corners`). Its Python needs matplotlib, and `layout-png` needs KLayout's module in `PYTHON_EXE`:
+The model testbench runs at every corner with `make model-corners` (about a minute on 3 cores), which keeps its output in build/model-corners/model.txt, failures too. `make linearity` evaluates the fitted model at every corner for the transfer over the whole input range and the output noise to 100 MHz, and rewrites *Linearity and noise of the model*. `make datasheet` reruns every testbench at every corner on both netlists, the bandwidth and the wake-up against Vy and the noise, and rewrites the generated tables and plots of the *Datasheet* (about 6 minutes on 2 cores). It runs `make model-corners` first when build/model-corners/model.txt is missing, and a failure there removes the file, so the next `make datasheet` runs the model again. A model.txt that `make model-corners` kept from a failed run is read as it stands.
 
-    make model-corners
+`layout-png`, and with it `make datasheet`, needs KLayout's Python module in `PYTHON_EXE`, which make takes from the environment. Where `PYTHON_EXE` is not set, `python3` from build/venv is tried, which has no KLayout, so `layout-png` stops with a message that names the variable:
+
     make datasheet PYTHON_EXE=/path/to/python-with-klayout
 
 ## Tools
 
-The project needs ngspice 45, Magic 8.3, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest (and KLayout's Python module for the picture of the layout), and `signoff`, the project's sign-off tool, which runs the testbenches at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and the macro is not signed off.
+The project needs ngspice 45, Magic 8.3, the sky130A PDK under `$PDK_ROOT`, Python 3.11 or later with its venv module (python3-venv on Debian), from which make installs numpy, scipy, matplotlib and pytest into build/venv, KLayout's Python module for the picture of the layout, and `signoff`, the project's sign-off tool, which runs the testbenches at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and the macro is not signed off.
 
 ## Documents
 
