@@ -6,6 +6,7 @@ from $SIGNOFF_DIR and prints the bench's figures as ``name = value`` lines.
 Anything missing, garbled or out of range raises MeasureError and exits non-zero.
 """
 
+import itertools
 import math
 import os
 import sys
@@ -285,8 +286,15 @@ def bench_wakeup(path, edge_index=0):
     return {"settle_ns": settle_time(data["time"], data["iz"], start) * 1e9}
 
 
-def excursion(t, source, name, upward):
-    """Return edge of one excursion of the Y source away from its level, and the window it is held for."""
+def excursions(t, source, name, upward, count=1):
+    """Every excursion of the Y source away from its level, in time order.
+
+    Each is (back, stop, begin, end): the return edge, where the source crosses halfway from the
+    held level to the level it returns to, the last point at that level before the next
+    excursion or the end of the record, and the window in which the source is held away.
+    """
+    t = np.asarray(t, dtype=float)
+    source = np.asarray(source, dtype=float)
     low, high = float(np.min(source)), float(np.max(source))
     if high - low < 0.1:
         raise MeasureError(f"{name}: Y source moves by {high - low:.3g} V only")
@@ -295,23 +303,64 @@ def excursion(t, source, name, upward):
     rises = rising_edges(t, source, threshold)
     falls = rising_edges(t, -source, -threshold)
     away, back = (rises, falls) if upward else (falls, rises)
-    if len(away) != 1 or len(back) != 1 or away[0] >= back[0]:
-        raise MeasureError(f"{name}: {len(away)} Y edges away and {len(back)} back, wanted one of each in that order")
+    turns = sorted(away + back)
+    alternate = turns == [edge for pair in zip(away, back) for edge in pair]
+    if len(away) != count or len(back) != count or not alternate:
+        raise MeasureError(
+            f"{name}: {len(away)} Y edges away and {len(back)} back, wanted {count} of each in turn"
+        )
 
     level = high if upward else low
-    held = np.nonzero(np.abs(source - level) <= 0.01 * (high - low))[0]
-    return back[0], t[held[0]], t[held[-1]]
+    band = 0.01 * (high - low)
+    found = []
+    for index in range(count):
+        held = np.nonzero((t > away[index]) & (t < back[index]) & (np.abs(source - level) <= band))[0]
+        if len(held) == 0:
+            raise MeasureError(f"{name}: Y source never rests at {level:g} V in excursion {index + 1}")
+
+        following = away[index + 1] if index + 1 < count else math.inf
+        after = (t > back[index]) & (t < following)
+        if not np.any(after):
+            raise MeasureError(f"{name}: record ends at return {index + 1}")
+        returned = float(np.median(source[after]))
+        rested = np.nonzero(after & (np.abs(source - returned) <= band))[0]
+        if len(rested) == 0:
+            raise MeasureError(f"{name}: Y source never rests after return {index + 1}")
+
+        ramp = slice(held[-1], rested[0] + 1)
+        middle = 0.5 * (level + returned)
+        sign = -1.0 if upward else 1.0
+        edges = rising_edges(t[ramp], sign * source[ramp], sign * middle)
+        if len(edges) != 1:
+            raise MeasureError(f"{name}: return {index + 1} crosses {middle:g} V {len(edges)} times")
+        found.append((edges[0], float(t[rested[-1]]), float(t[held[0]]), float(t[held[-1]])))
+    return found
+
+
+def settling_until(t, y, start, stop):
+    """Settle time and overshoot of y after start, judged on the record up to stop."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    window = t <= stop
+    return settle_time(t[window], y[window], start), overshoot_pct(t[window], y[window], start)
 
 
 def bench_recovery(path):
-    """Settling of the Z current after Y returns from below ground, and the Y current while low."""
+    """Settling of the Z current after each return of Y from below ground, and the Y current while low.
+
+    The first return is to the row's vy and the second to the bottom of the range.
+    """
     data = read_table(path, ["time", "vsrc", "iy", "iz"])
     t = data["time"]
-    back, begin, end = excursion(t, data["vsrc"], "recovery", upward=False)
+    first, second = excursions(t, data["vsrc"], "recovery", upward=False, count=2)
+    settle, overshoot = settling_until(t, data["iz"], first[0], first[1])
+    settle_low, overshoot_low = settling_until(t, data["iz"], second[0], second[1])
     return {
-        "settle_ns": settle_time(t, data["iz"], back) * 1e9,
-        "overshoot_pct": overshoot_pct(t, data["iz"], back),
-        "iy_ua": window_mean(t, data["iy"], begin, end) * 1e6,
+        "settle_ns": settle * 1e9,
+        "overshoot_pct": overshoot,
+        "iy_ua": window_mean(t, data["iy"], first[2], first[3]) * 1e6,
+        "settle_low_ns": settle_low * 1e9,
+        "overshoot_low_pct": overshoot_low,
     }
 
 
@@ -319,14 +368,104 @@ def bench_overrange(path):
     """Y, OUT and the currents while Y is held at the supply, and the settling of iZ after it returns."""
     data = read_table(path, ["time", "vsrc", "vpin", "out", "iy", "iz"])
     t = data["time"]
-    back, begin, end = excursion(t, data["vsrc"], "overrange", upward=True)
+    [(back, stop, begin, end)] = excursions(t, data["vsrc"], "overrange", upward=True)
     return {
-        "settle_ns": settle_time(t, data["iz"], back) * 1e9,
+        "settle_ns": settling_until(t, data["iz"], back, stop)[0] * 1e9,
         "iy_ua": window_mean(t, data["iy"], begin, end) * 1e6,
         "iz_ua": window_mean(t, data["iz"], begin, end) * 1e6,
         "y_v": window_mean(t, data["vpin"], begin, end),
         "out_v": window_mean(t, data["out"], begin, end),
     }
+
+
+def enable_edge(t, en, vdd, name):
+    edges = rising_edges(t, en, 0.5 * float(np.max(vdd)))
+    if len(edges) != 1:
+        raise MeasureError(f"{name}: {len(edges)} enable edges, wanted one")
+    return edges[0]
+
+
+def bench_from_zero(path, rest=1e-6, late=50e-9, ramp=20e-9):
+    """Settling of the Z current after the Y source steps up from a rest at 0 V after enable."""
+    data = read_table(path, ["time", "en", "vdd", "vsrc", "iz"])
+    t = data["time"]
+    source = data["vsrc"]
+    enabled = enable_edge(t, data["en"], data["vdd"], "from_zero")
+
+    low, high = float(np.min(source)), float(np.max(source))
+    if high - low < 0.01:
+        raise MeasureError(f"from_zero: Y source moves by {high - low:.3g} V only")
+    if abs(low) > 1e-3:
+        raise MeasureError(f"from_zero: Y source rests at {low:.3g} V, not at 0 V")
+    threshold = 0.5 * (low + high)
+    rises = rising_edges(t, source, threshold)
+    falls = rising_edges(t, -source, -threshold)
+    if len(rises) != 1 or falls:
+        raise MeasureError(f"from_zero: {len(rises)} Y edges up and {len(falls)} down, wanted one up")
+    step = rises[0]
+
+    band = 0.01 * (high - low)
+    between = t[(np.abs(source - low) > band) & (np.abs(source - high) > band)]
+    if len(between) and between[-1] - between[0] > ramp:
+        spread = (between[-1] - between[0]) * 1e9
+        raise MeasureError(f"from_zero: Y source is not a single step, {spread:.0f} ns between levels")
+    if step - enabled < rest:
+        raise MeasureError(
+            f"from_zero: Y steps {(step - enabled) * 1e9:.0f} ns after the enable edge, short of the rest"
+        )
+
+    final = final_value(t, data["iz"], step, 0.1, "from_zero")[1]
+    return {
+        "settle_ns": settle_time(t, data["iz"], step) * 1e9,
+        "iz_low_pct_50ns": 100 * (1 - value_at(t, data["iz"], step + late) / final),
+        "rest_ns": (step - enabled) * 1e9,
+    }
+
+
+def largest_difference(columns, terminals):
+    """Largest |a - b| over the record between any two of the named terminals, and that pair."""
+    worst, pair = -math.inf, None
+    for first, second in itertools.combinations(terminals, 2):
+        difference = float(np.max(np.abs(columns[first] - columns[second])))
+        if difference > worst:
+            worst, pair = difference, (first, second)
+    if pair is None:
+        raise MeasureError(f"fewer than two terminals in {terminals}")
+    return worst, pair
+
+
+# terminals of every 1.8 V device on Z, as columns of the enable_z table
+Z_DEVICES = {
+    "mp6c": ("z", "vcp", "s6"),
+    "follower": ("bootstrap", "z", "level"),
+    "cascode": ("return", "z", "bootstrap"),
+}
+
+
+def bench_enable_z(path, span=300e-9):
+    """Z at the enable edge, and the largest voltages across the devices on Z."""
+    nodes = sorted({node for terminals in Z_DEVICES.values() for node in terminals})
+    data = read_table(path, ["time", "en", "vdd"] + nodes)
+    t = data["time"]
+    enabled = enable_edge(t, data["en"], data["vdd"], "enable_z")
+    if t[-1] - enabled < span:
+        raise MeasureError(f"enable_z: record ends {(t[-1] - enabled) * 1e9:.0f} ns after the enable edge")
+
+    after = np.nonzero(t >= enabled)[0]
+    lowest = after[np.argmin(data["z"][after])]
+    figures = {
+        "z_min_v": float(data["z"][lowest]),
+        "z_min_ns": float(t[lowest] - enabled) * 1e9,
+        "mp6c_vsd_max_v": float(np.max(data["s6"] - data["z"])),
+        "mp6c_vgd_max_v": float(np.max(np.abs(data["vcp"] - data["z"]))),
+    }
+    worst = -math.inf
+    for device, terminals in Z_DEVICES.items():
+        largest = largest_difference(data, terminals)[0]
+        figures[f"{device}_max_v"] = largest
+        worst = max(worst, largest)
+    figures["z_device_max_v"] = worst
+    return figures
 
 
 def bench_supply(path, scale, name):
@@ -460,6 +599,8 @@ READERS = {
     "active": lambda path: bench_supply(path, 1e3, "idd_ma"),
     "function": bench_function,
     "recovery": bench_recovery,
+    "from_zero": bench_from_zero,
+    "enable_z": bench_enable_z,
     "overrange": bench_overrange,
     "xres": bench_xres,
     "supply": bench_supply_rejection,

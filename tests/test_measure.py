@@ -195,15 +195,26 @@ def test_supply_current_keeps_its_sign(current, tmp_path):
     assert figures["iy_ua"] == pytest.approx(0.5)
 
 
-def write_recovery(path, tau, iy_low=-150e-6, rise_first=False):
-    t = np.arange(0, 4e-6, 0.5e-9)
-    levels = [0.3, 0.3, -0.3, -0.3, 0.3]
+RECOVERY_CORNERS = [0, 1000e-9, 1010e-9, 2010e-9, 2020e-9, 4000e-9, 4010e-9, 5010e-9, 5020e-9]
+
+
+def write_recovery(path, tau, tau_low=10e-9, iy_low=-150e-6, rise_first=False, excursions=2):
+    end = 7e-6 if excursions == 2 else 4e-6
+    t = np.arange(0, end, 0.5e-9)
+    levels = [0.3, 0.3, -0.3, -0.3, 0.3, 0.3, -0.3, -0.3, 0.05]
     if rise_first:
-        levels = [-0.3, -0.3, 0.3, 0.3, -0.3]
-    source = np.interp(t, [0, 1000e-9, 1010e-9, 2010e-9, 2020e-9], levels)
-    iz = np.where(t < 2020e-9, 0.0, 30e-6 * (1 - np.exp(-(t - 2020e-9) / tau)))
-    iz = np.where(t < 1000e-9, 30e-6, iz)
-    iy = np.where((t > 1010e-9) & (t < 2010e-9), iy_low, 0.0)
+        levels = [-level for level in levels]
+    corners = 1 + 4 * excursions
+    source = np.interp(t, RECOVERY_CORNERS[:corners], levels[:corners])
+
+    iz = np.where(t < 1000e-9, 30e-6, 0.0)
+    iz = np.where(t >= 2020e-9, 30e-6 * (1 - np.exp(-(t - 2020e-9) / tau)), iz)
+    if excursions == 2:
+        iz = np.where(t >= 4005e-9, 0.0, iz)
+        iz = np.where(t >= 5020e-9, 5e-6 * (1 - np.exp(-(t - 5020e-9) / tau_low)), iz)
+
+    held = ((t > 1010e-9) & (t < 2010e-9)) | ((t > 4010e-9) & (t < 5010e-9))
+    iy = np.where(held, iy_low, 0.0)
     write_table(path, ["time", "vsrc", "iy", "iz"], [t, source, iy, iz])
 
 
@@ -215,6 +226,24 @@ def test_recovery_counts_from_the_return_edge(tau, tmp_path):
     assert figures["settle_ns"] == pytest.approx(5 + tau * 1e9 * math.log(100), rel=0.02)
     assert figures["overshoot_pct"] == 0.0
     assert figures["iy_ua"] == pytest.approx(-150, rel=1e-3)
+
+
+@pytest.mark.parametrize("tau_low", [10e-9, 20e-9])
+def test_recovery_low_return_counts_from_its_own_edge(tau_low, tmp_path):
+    table = tmp_path / "recovery.dat"
+    write_recovery(table, 20e-9, tau_low=tau_low)
+    figures = measure.bench_recovery(str(table))
+    assert figures["settle_low_ns"] == pytest.approx(5 + tau_low * 1e9 * math.log(100), rel=0.02)
+    assert figures["settle_ns"] == pytest.approx(5 + 20 * math.log(100), rel=0.02)
+    assert figures["overshoot_low_pct"] == 0.0
+
+
+def test_excursions_find_both_returns_from_the_source():
+    t = np.arange(0, 7e-6, 0.5e-9)
+    source = np.interp(t, RECOVERY_CORNERS, [0.3, 0.3, -0.3, -0.3, 0.3, 0.3, -0.3, -0.3, 0.05])
+    first, second = measure.excursions(t, source, "recovery", upward=False, count=2)
+    assert first == pytest.approx((2015e-9, 4000e-9, 1010e-9, 2010e-9), abs=0.3e-9)
+    assert second == pytest.approx((5015e-9, t[-1], 4010e-9, 5010e-9), abs=0.3e-9)
 
 
 @pytest.mark.parametrize("bump", [0.05, 0.2])
@@ -242,6 +271,22 @@ def test_recovery_with_edges_in_the_wrong_order_fails(tmp_path):
     write_recovery(table, 10e-9, rise_first=True)
     with pytest.raises(MeasureError, match="edges"):
         measure.bench_recovery(str(table))
+
+
+def test_recovery_with_one_excursion_fails(tmp_path):
+    table = tmp_path / "recovery.dat"
+    write_recovery(table, 10e-9, excursions=1)
+    with pytest.raises(MeasureError, match="1 Y edges away and 1 back"):
+        measure.bench_recovery(str(table))
+
+
+def test_excursions_with_a_third_excursion_fail():
+    t = np.arange(0, 9e-6, 0.5e-9)
+    corners = RECOVERY_CORNERS + [7000e-9, 7010e-9, 8000e-9, 8010e-9]
+    levels = [0.3, 0.3, -0.3, -0.3, 0.3, 0.3, -0.3, -0.3, 0.05, 0.05, -0.3, -0.3, 0.05]
+    source = np.interp(t, corners, levels)
+    with pytest.raises(MeasureError, match="3 Y edges away"):
+        measure.excursions(t, source, "recovery", upward=False, count=2)
 
 
 def write_overrange(path, tau, fall_first=False):
@@ -288,6 +333,7 @@ def test_recovery_command(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["settle_ns"]) == pytest.approx(5 + 20 * math.log(100), rel=0.02)
+    assert float(figures["settle_low_ns"]) == pytest.approx(5 + 10 * math.log(100), rel=0.02)
 
 
 def test_recovery_command_fails_on_bad_input(tmp_path):
@@ -601,3 +647,249 @@ def test_noref_command_fails_on_bad_input(tmp_path):
     result = run_measure("noref", str(table), tmp_path / "third")
     assert result.returncode != 0
     assert "missing columns" in result.stderr
+
+
+# step from a rest at 0 V
+
+FROM_ZERO_COLUMNS = ["time", "en", "vdd", "vsrc", "iz"]
+
+
+def from_zero_record(tau=20e-9, enable_at=100e-9, steps=((1100e-9, 0.05),), final=5e-6, rest_level=0.0):
+    t = np.arange(0, 3.1e-6, 0.2e-9)
+    en = np.where(t < enable_at, 0.0, 1.8)
+    source = np.full_like(t, rest_level)
+    for start, height in steps:
+        source += height * np.clip((t - start) / 5e-9, 0, 1)
+    edge = steps[0][0] + 2.5e-9
+    iz = np.where(t < edge, 0.0, final * (1 - np.exp(-(t - edge) / tau)))
+    return [t, en, np.full_like(t, 1.8), source, iz]
+
+
+def write_from_zero(path, **options):
+    write_table(path, FROM_ZERO_COLUMNS, from_zero_record(**options))
+
+
+@pytest.mark.parametrize("tau", [10e-9, 20e-9])
+@pytest.mark.parametrize("enable_at", [50e-9, 100e-9])
+def test_from_zero_counts_from_the_y_edge(tau, enable_at, tmp_path):
+    table = tmp_path / "from_zero.dat"
+    write_from_zero(table, tau=tau, enable_at=enable_at)
+    figures = measure.bench_from_zero(str(table))
+    assert figures["settle_ns"] == pytest.approx(tau * 1e9 * math.log(100), rel=0.02)
+    assert figures["iz_low_pct_50ns"] == pytest.approx(100 * math.exp(-50e-9 / tau), rel=0.02)
+    assert figures["rest_ns"] == pytest.approx(1102.5 - enable_at * 1e9, abs=0.5)
+
+
+def test_from_zero_overshoot_reads_as_negative_shortfall(tmp_path):
+    t, en, vdd, source, _ = from_zero_record()
+    iz = np.where(t < 1102.5e-9, 0.0, 5e-6 * (1 + 0.1 * np.exp(-(t - 1102.5e-9) / 100e-9)))
+    table = tmp_path / "from_zero.dat"
+    write_table(table, FROM_ZERO_COLUMNS, [t, en, vdd, source, iz])
+    figures = measure.bench_from_zero(str(table))
+    assert figures["iz_low_pct_50ns"] == pytest.approx(-10 * math.exp(-0.5), rel=0.02)
+
+
+@pytest.mark.parametrize("steps, words", [
+    (((1100e-9, 0.0),), "moves by"),
+    (((1100e-9, 0.05), (1500e-9, -0.05)), "1 Y edges up and 1 down"),
+    (((1100e-9, 0.05), (1500e-9, -0.05), (1600e-9, 0.05)), "2 Y edges up"),
+])
+def test_from_zero_without_one_y_edge_fails(steps, words, tmp_path):
+    table = tmp_path / "from_zero.dat"
+    write_from_zero(table, steps=steps)
+    with pytest.raises(MeasureError, match=words):
+        measure.bench_from_zero(str(table))
+
+
+def test_from_zero_staircase_fails(tmp_path):
+    table = tmp_path / "from_zero.dat"
+    write_from_zero(table, steps=((1100e-9, 0.05), (1300e-9, 0.25)))
+    with pytest.raises(MeasureError, match="single step"):
+        measure.bench_from_zero(str(table))
+
+
+def test_from_zero_rest_away_from_zero_fails(tmp_path):
+    table = tmp_path / "from_zero.dat"
+    write_from_zero(table, rest_level=0.05)
+    with pytest.raises(MeasureError, match="not at 0 V"):
+        measure.bench_from_zero(str(table))
+
+
+def test_from_zero_short_rest_fails(tmp_path):
+    table = tmp_path / "from_zero.dat"
+    write_from_zero(table, enable_at=600e-9)
+    with pytest.raises(MeasureError, match="short of the rest"):
+        measure.bench_from_zero(str(table))
+
+
+def test_from_zero_missing_column_fails(tmp_path):
+    table = tmp_path / "from_zero.dat"
+    record = from_zero_record()
+    write_table(table, ["time", "en", "vdd", "iz"], [record[0], record[1], record[2], record[4]])
+    with pytest.raises(MeasureError, match="missing columns"):
+        measure.bench_from_zero(str(table))
+
+
+def test_from_zero_command(tmp_path):
+    table = tmp_path / "from_zero_good.dat"
+    write_from_zero(table, tau=10e-9)
+    result = run_measure("from_zero", str(table), tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["settle_ns"]) == pytest.approx(10 * math.log(100), rel=0.02)
+
+
+def test_from_zero_command_fails_on_bad_input(tmp_path):
+    assert run_measure("from_zero", None, tmp_path).returncode != 0
+    table = tmp_path / "from_zero_garbled.dat"
+    write_from_zero(table)
+    assert_garbled_table_fails("from_zero", table, 8000, "settle_ns", tmp_path / "second")
+
+
+# Z at enable
+
+ENABLE_Z_COLUMNS = ["time", "en", "vdd", "z", "vcp", "s6", "level", "bootstrap", "return"]
+
+
+def pulse(t, at, height, width=5e-9):
+    return height * np.exp(-(((t - at) / width) ** 2))
+
+
+def enable_z_record(second_edge=False):
+    t = np.arange(0, 500e-9, 0.1e-9)
+    en = np.where(t < 100e-9, 0.0, 1.8)
+    if second_edge:
+        en = np.where((t > 300e-9) & (t < 305e-9), 0.0, en)
+    levels = {"z": 0.1, "vcp": 1.2, "s6": 1.5, "level": 0.8, "bootstrap": 0.6, "return": 0.3}
+    record = {"time": t, "en": en, "vdd": np.full_like(t, 1.8)}
+    record.update({name: np.full_like(t, value) for name, value in levels.items()})
+    return record
+
+
+def write_enable_z(path, record, names=ENABLE_Z_COLUMNS):
+    write_table(path, names, [record[name] for name in names])
+
+
+def enable_z_figures(record, tmp_path):
+    table = tmp_path / "enable_z.dat"
+    write_enable_z(table, record)
+    return measure.bench_enable_z(str(table))
+
+
+@pytest.mark.parametrize("depth, delay", [(-0.45, 36e-9), (-0.2, 80e-9)])
+def test_enable_z_known_dip(depth, delay, tmp_path):
+    record = enable_z_record()
+    record["z"] = record["z"] + pulse(record["time"], 100e-9 + delay, depth - 0.1)
+    figures = enable_z_figures(record, tmp_path)
+    assert figures["z_min_v"] == pytest.approx(depth, abs=1e-3)
+    assert figures["z_min_ns"] == pytest.approx(delay * 1e9, abs=0.2)
+
+
+def test_enable_z_dip_before_enable_is_left_out(tmp_path):
+    record = enable_z_record()
+    record["z"] = record["z"] + pulse(record["time"], 50e-9, -0.8) + pulse(record["time"], 140e-9, -0.4)
+    figures = enable_z_figures(record, tmp_path)
+    assert figures["z_min_v"] == pytest.approx(-0.3, abs=1e-3)
+    assert figures["z_min_ns"] == pytest.approx(40, abs=0.2)
+
+
+def test_enable_z_quiet_record(tmp_path):
+    figures = enable_z_figures(enable_z_record(), tmp_path)
+    assert figures["z_min_v"] == pytest.approx(0.1)
+    assert figures["mp6c_vsd_max_v"] == pytest.approx(1.4)
+    assert figures["mp6c_vgd_max_v"] == pytest.approx(1.1)
+    assert figures["follower_max_v"] == pytest.approx(0.7)
+    assert figures["cascode_max_v"] == pytest.approx(0.5)
+    assert figures["z_device_max_v"] == pytest.approx(1.4)
+
+
+def test_enable_z_mp6c_source_drain_keeps_its_sign(tmp_path):
+    record = enable_z_record()
+    t = record["time"]
+    record["s6"] = record["s6"] + pulse(t, 130e-9, 0.9) - pulse(t, 300e-9, 4.0)
+    record["vcp"] = record["vcp"] - pulse(t, 300e-9, 4.0)
+    figures = enable_z_figures(record, tmp_path)
+    assert figures["mp6c_vsd_max_v"] == pytest.approx(2.3, abs=1e-3)
+    assert figures["mp6c_vgd_max_v"] == pytest.approx(2.9, abs=1e-3)
+    assert figures["mp6c_max_v"] == pytest.approx(2.9, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_enable_z_mp6c_gate_drain_in_both_orders(order, tmp_path):
+    record = enable_z_record()
+    t = record["time"]
+    record["vcp"] = record["z"] + order * (pulse(t, 130e-9, 2.0) + 0.4)
+    figures = enable_z_figures(record, tmp_path)
+    assert figures["mp6c_vgd_max_v"] == pytest.approx(2.4, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_difference_in_both_orders(order):
+    t = np.linspace(0, 1e-6, 1001)
+    base = 0.2 * np.sin(2 * math.pi * t / 1e-6)
+    columns = {"a": base + order * pulse(t, 400e-9, 2.1, 20e-9), "b": base, "c": base + 0.3 * order}
+    worst, pair = measure.largest_difference(columns, ("a", "b", "c"))
+    assert worst == pytest.approx(2.1, abs=1e-3)
+    assert pair == ("a", "b")
+    worst, pair = measure.largest_difference(columns, ("c", "b", "a"))
+    assert worst == pytest.approx(2.1, abs=1e-3)
+    assert pair == ("b", "a")
+
+
+def test_largest_difference_of_one_terminal_fails():
+    with pytest.raises(MeasureError, match="fewer than two"):
+        measure.largest_difference({"a": np.zeros(3)}, ("a",))
+
+
+@pytest.mark.parametrize("follower, cascode", [(1.9, 2.1), (2.1, 1.9)])
+def test_enable_z_worst_device_in_both_orders(follower, cascode, tmp_path):
+    record = enable_z_record()
+    t = record["time"]
+    record["level"] = record["level"] + pulse(t, 140e-9, follower - 0.7)
+    record["return"] = record["return"] - pulse(t, 200e-9, cascode - 0.3)
+    figures = enable_z_figures(record, tmp_path)
+    assert figures["follower_max_v"] == pytest.approx(follower, abs=1e-3)
+    assert figures["cascode_max_v"] == pytest.approx(cascode, abs=1e-3)
+    assert figures["z_device_max_v"] == pytest.approx(2.1, abs=1e-3)
+
+
+@pytest.mark.parametrize("second_edge", [False, True])
+def test_enable_z_needs_exactly_one_enable_edge(second_edge, tmp_path):
+    record = enable_z_record(second_edge=second_edge)
+    if not second_edge:
+        record["en"] = np.zeros_like(record["time"])
+    with pytest.raises(MeasureError, match="enable edges"):
+        enable_z_figures(record, tmp_path)
+
+
+def test_enable_z_short_record_fails(tmp_path):
+    record = enable_z_record()
+    short = {name: values[record["time"] < 250e-9] for name, values in record.items()}
+    with pytest.raises(MeasureError, match="record ends"):
+        enable_z_figures(short, tmp_path)
+
+
+def test_enable_z_missing_terminal_fails(tmp_path):
+    table = tmp_path / "enable_z.dat"
+    write_enable_z(table, enable_z_record(), names=ENABLE_Z_COLUMNS[:-1])
+    with pytest.raises(MeasureError, match="missing columns"):
+        measure.bench_enable_z(str(table))
+
+
+def test_enable_z_command(tmp_path):
+    record = enable_z_record()
+    record["z"] = record["z"] + pulse(record["time"], 136e-9, -0.7)
+    table = tmp_path / "enable_z_good.dat"
+    write_enable_z(table, record)
+    result = run_measure("enable_z", str(table), tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["z_min_v"]) == pytest.approx(-0.6, abs=1e-3)
+    assert float(figures["z_device_max_v"]) == pytest.approx(2.1, abs=1e-3)
+
+
+def test_enable_z_command_fails_on_bad_input(tmp_path):
+    assert run_measure("enable_z", None, tmp_path).returncode != 0
+    table = tmp_path / "enable_z_garbled.dat"
+    write_enable_z(table, enable_z_record())
+    assert_garbled_table_fails("enable_z", table, 2000, "z_min_v", tmp_path / "second")

@@ -1,0 +1,30 @@
+ccsense z and the devices on z at enable
+.include spice/ccsense.spice
+
+vsupply vsupply_src 0 {vdd}
+rsupply vsupply_src vdd 0.5
+ven en_src 0 pwl(0 0 100n 0 101n {vdd})
+ren en_src en 1k
+iref 0 iref 10u
+vysrc ysrc 0 {vy}
+rysrc ysrc y 1k
+cload out 0 1p
+xdut vdd 0 en iref y out ccsense
+
+.control
+* every terminal of mp6c, the follower and its cascode
+save v(en) v(vdd) v(xdut.z) v(xdut.xcore.vcp) v(xdut.xcore.s6) v(xdut.xbuffer.level) v(xdut.xbuffer.bootstrap) v(xdut.xbuffer.return)
+tran 0.1n 500n 0 0.2n
+let en = v(en)
+let vdd = v(vdd)
+let z = v(xdut.z)
+let vcp = v(xdut.xcore.vcp)
+let s6 = v(xdut.xcore.s6)
+let level = v(xdut.xbuffer.level)
+let bootstrap = v(xdut.xbuffer.bootstrap)
+let return = v(xdut.xbuffer.return)
+set wr_singlescale
+set wr_vecnames
+wrdata enable_z.dat en vdd z vcp s6 level bootstrap return
+.endc
+.end

@@ -1,0 +1,26 @@
+ccsense step of y after a rest at 0 v
+.include spice/ccsense.spice
+
+vsupply vsupply_src 0 {vdd}
+rsupply vsupply_src vdd 0.5
+ven en_src 0 pwl(0 0 100n 0 101n {vdd})
+ren en_src en 1k
+iref 0 iref 10u
+* y rests at 0 v for 1 us after the enable edge
+vysrc ysrc 0 pwl(0 0 1100n 0 1105n {vy})
+rysrc ysrc y 1k
+cload out 0 1p
+xdut vdd 0 en iref y out ccsense
+
+.control
+save v(en) v(vdd) v(ysrc) @r.xdut.xrz.rbody[i]
+tran 0.2n 3.1u 0 0.5n
+let en = v(en)
+let vdd = v(vdd)
+let vsrc = v(ysrc)
+let iz = @r.xdut.xrz.rbody[i]
+set wr_singlescale
+set wr_vecnames
+wrdata from_zero.dat en vdd vsrc iz
+.endc
+.end
