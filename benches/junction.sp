@@ -12,8 +12,8 @@ iref 0 iref 10u
 vysrc ysrc 0 0.5
 rysrc ysrc y 1k
 
-xbias vdd 0 en iref nb pb eni enb kick ccsense_bias
-xcore vdd_core 0 y x z nb eni enb kick ccsense_core
+xbias vdd 0 en iref nb pb eni enb kick start ccsense_bias
+xcore vdd_core 0 y x z nb eni enb kick start ccsense_core
 xbuffer vdd 0 z out pb enb ccsense_buffer
 xrx1 x xmid 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
 xrx2 xmid 0 0 sky130_fd_pr__res_high_po w=1.41 l=20.5

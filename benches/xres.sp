@@ -12,8 +12,8 @@ vysrc ysrc 0 0.3
 rysrc ysrc y 1k
 cload out 0 1p
 
-xbias vdd 0 en iref nb pb eni enb kick ccsense_bias
-xcore vdd 0 y xcore z nb eni enb kick ccsense_core
+xbias vdd 0 en iref nb pb eni enb kick start ccsense_bias
+xcore vdd 0 y xcore z nb eni enb kick start ccsense_core
 xbuffer vdd 0 z out pb enb ccsense_buffer
 vxport xcore x 0
 xrx1 x xmid 0 sky130_fd_pr__res_high_po w=1.41 l=20.5

@@ -14,7 +14,7 @@ set rows {
 
 # m2 lanes of each channel, nearest the devices first
 set channels {
-    upper_above   {{VCP Q ENB NB}}
+    upper_above   {{VCP Q ENB NB START}}
     upper_below   {{R1 S5 S4 S6 VSS} {E KICK Z VCP} {Q K}}
     middle_above  {{KICK} {ENB} {E}}
     middle_below  {{VDD X VSS} {Y} {C} {E} {D2} {KICK} {A}}
@@ -58,9 +58,10 @@ set devices {
     MN13  nfet_01v8     16  1   sink         41.5  sink         Q    Q    VSS
     MN14B nfet_01v8     16  1   sink         43.7  sink         VCP  Q    VSS
     MN14C nfet_01v8     16  1   sink         45.9  sink         VCP  Q    VSS
-    MN22  nfet_01v8     0.5 0.5 sink         48.1  sink         Q    ENB  VSS
-    MN15  nfet_01v8     0.5 16  sink         57.8  sink         VCP  NB   VSS
-    MN17  nfet_01v8     0.5 16  sink         75.2  sink         K    NB   VSS
+    MN35  nfet_01v8     0.5 1   sink         48.1  sink         VCP  START Q
+    MN22  nfet_01v8     0.5 0.5 sink         50.3  sink         Q    ENB  VSS
+    MN15  nfet_01v8     0.5 16  sink         60.0  sink         VCP  NB   VSS
+    MN17  nfet_01v8     0.5 16  sink         77.4  sink         K    NB   VSS
 
     XD0   nfet_01v8     7.5 1.5 pair         3.14  pair         X    X    X
     MN9   nfet_01v8     7.5 1.5 pair         6.04  pair         E    KICK C
@@ -159,6 +160,7 @@ set ports {
     ENI  pullup_above
     ENB  middle_above
     KICK middle_above
+    START upper_above
 }
 
 proc um {value} {

@@ -4,8 +4,8 @@
 
 .subckt ccsense VDD VSS EN IREF Y OUT
 
-xbias VDD VSS EN IREF nb pb eni enb kick ccsense_bias
-xcore VDD VSS Y x z nb eni enb kick ccsense_core
+xbias VDD VSS EN IREF nb pb eni enb kick start ccsense_bias
+xcore VDD VSS Y x z nb eni enb kick start ccsense_core
 xbuffer VDD VSS z OUT pb enb ccsense_buffer
 
 * rx is two rz units in series so that rz/rx holds over process and temperature

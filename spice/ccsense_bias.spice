@@ -1,9 +1,9 @@
-.subckt ccsense_bias VDD VSS EN IREF NB PB ENI ENB KICK
+.subckt ccsense_bias VDD VSS EN IREF NB PB ENI ENB KICK START
 
 * enable buffers
 XENBP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ edge under 0.5 ns into 50 fF plus the eni stage
 XENBN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the pfet width for balanced edges
-XENIP ENI ENB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off in power-down, l=0.35 cuts its leakage at ff_hot
+XENIP ENI ENB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rises over a few ns, so the power-down pull-ups let go before they turn off
 XENIN ENI ENB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ edge under 0.3 ns into 50 fF plus internal gates
 
 * reference diode
@@ -31,6 +31,12 @@ XPBC3 PB_COPY IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.
 XPBC4 PB_COPY IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nb unit
 XPBSW PB ENI PB_COPY VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 10 mV drop
 XPBD PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pb unit, 10 uA, lvt so pb sits near 0.7 V at ss_cold
+* PB boost
+* The one-shot sinks 20 uA more from PB, which settles PB and the detector within 20 ns of EN.
+* Without it PB falls on the 10 uA copy alone for about 60 ns, the detector reads IREF as
+* missing, and the lift takes OUT to VDD at every enable.
+XPBBSW PB START PB_BOOST VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small drop at 20 uA
+XPBB PB_BOOST NB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight nb units, 20 uA
 XPBOFF PB ENI VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ only holds pb at VDD
 
 * one-shot timer
@@ -49,8 +55,8 @@ XPULSEBP1 PULSEB ENI VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 
 XPULSEBP2 PULSEB BUSY VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 XPULSEBN1 PULSEB ENI PULSEB_STACK VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ doubled for the series pair
 XPULSEBN2 PULSEB_STACK BUSY VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ doubled for the series pair
-XPULSEP PULSE PULSEB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in power-down, l=0.35 for leakage
-XPULSEN PULSE PULSEB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
+XPULSEP START PULSEB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in power-down, l=0.35 for leakage
+XPULSEN START PULSEB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
 
 * kick source
 * The copy runs for as long as EN is high and only the output stack switches. Switching the copy

@@ -55,7 +55,14 @@ xsink3 SINK3 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd
 xreturn RETURN DETECT VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * the lift takes OUT past full scale within about 40 ns. A weaker one left OUT crossing the
 * valid range for up to 400 ns, read as a low current.
-xlift0 LIFT ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the lift waits 30 to 70 ns after EN, by when the detector has seen PB. Lifting at once took
+* OUT to VDD at every enable, and its release pulled Z to -0.7 V through the follower.
+xrampreset RAMP ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrampcharge RAMP ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, sets the delay with the cap
+xrampcap VSS RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 100 fF
+xholdp HOLD RAMP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdn HOLD RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlift0 LIFT HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlift1 OUT DETECT LIFT VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * n-well junctions

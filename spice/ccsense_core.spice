@@ -1,4 +1,4 @@
-.subckt ccsense_core VDD VSS Y X Z NB ENI ENB KICK
+.subckt ccsense_core VDD VSS Y X Z NB ENI ENB KICK START
 
 * follower pair (Chapter 5, CMOS Current Conveyor, section 5.1)
 * The follower gate node G is the KICK pin itself, so it is named KICK below.
@@ -69,6 +69,11 @@ XMN13 Q Q VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=3
 XMN14A VCP Q VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sink unit
 XMN14B VCP Q VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMN14C VCP Q VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* VCP falls from VDD at enable on the replica, whose current is a copy of iX. At 0.05 V on Y
+* that is a few uA and VCP would take up to 700 ns, holding MP4 and MP6 off. During the
+* one-shot VCP is tied to Q, so the sink diodes and the replica meet within 10 ns near the
+* working level, and Q is already charged when the replica takes over.
+XMN35 VCP START Q VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ l=1 slows the tie enough that MP6C pulls Z under 20 mV
 XMN15 VCP NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 0.2 to 0.4 uA floor from nb
 
 * start-up kick
