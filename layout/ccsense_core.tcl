@@ -61,7 +61,7 @@ set devices {
     MN35  nfet_01v8     0.5 1   sink         48.1  sink         VCP  START Q
     MN22  nfet_01v8     0.5 0.5 sink         50.3  sink         Q    ENB  VSS
     MN15  nfet_01v8     0.5 16  sink         60.0  sink         VCP  NB   VSS
-    MN17  nfet_01v8     0.5 16  sink         77.4  sink         K    NB   VSS
+    MN17  nfet_01v8     1   16  sink         77.4  sink         K    NB   VSS
 
     XD0   nfet_01v8     7.5 1.5 pair         3.14  pair         X    X    X
     MN9   nfet_01v8     7.5 1.5 pair         6.04  pair         E    KICK C
@@ -94,7 +94,7 @@ set devices {
     MP24  pfet_01v8     0.5 0.5 pullup       78.0  pullup       VCP  ENI  VDD
     MP25  pfet_01v8     0.5 0.5 pullup       79.6  pullup       R1   ENI  VDD
     MP18  pfet_01v8     1   2   pullup       82.3  pullup       K    K    VDD
-    MP19  pfet_01v8     1   2   pullup       85.7  pullup       KICK K    VDD
+    MP19  pfet_01v8     2   2   pullup       85.7  pullup       KICK K    VDD
     MP31  pfet_01v8     1   2   pullup       89.1  pullup       A    K    VDD
     MN32  nfet_01v8_lvt 1   0.5 pullup       95.4  aid          VDD  A    KICK
 
