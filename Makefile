@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON_EXE ?= python3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function transfer bandwidth stability offset wakeup wakeup_rearm startup powerdown active xres recovery overrange supply noref model
+BENCHES := function transfer bandwidth stability offset wakeup wakeup_rearm from_zero enable_z startup powerdown active xres recovery overrange supply noref model
 CORNER ?= tt
 SWEEP_OPTIONS ?=
 GDS := build/layout/ccsense_core.gds

@@ -26,16 +26,17 @@ MODEL_TEXT = ROOT / "build" / "model-corners" / "model.txt"
 BUILD = "build/datasheet"
 JOBS = "2"
 
-BENCHES = ["function", "transfer", "bandwidth", "wakeup", "wakeup_rearm", "recovery", "overrange", "stability",
-           "startup", "powerdown", "active", "xres", "supply", "noref"]
+BENCHES = ["function", "transfer", "bandwidth", "wakeup", "wakeup_rearm", "from_zero", "enable_z", "recovery",
+           "overrange", "stability", "startup", "powerdown", "active", "xres", "supply", "noref"]
 VY_SWEEP = [0.05, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5]
 WAKEUP_VY = [0.05, 0.1, 0.3]
 CORNERS = [corner["name"] for corner in own_corners(LIMITS)]
 MISMATCH_PLACE = "*Corner crossings and mismatch*, section Mismatch (``make mismatch``)"
 
 ROWS = ["function", "function_tt", "transfer", "transfer_fine", "bandwidth", "offset", "transfer_mismatch",
-        "transfer_mismatch_50", "wakeup", "wakeup_rearm", "recovery", "overrange", "stability", "startup", "powerdown",
-        "active", "supply_rejection", "xres", "aid_off", "noref", "noref_hold", "model_bandwidth", "model_rx"]
+        "transfer_mismatch_50", "wakeup", "wakeup_rearm", "wakeup_low", "from_zero", "enable_z", "enable_z_device",
+        "recovery", "overrange", "stability", "startup", "powerdown", "active", "supply_rejection", "xres", "aid_off",
+        "noref", "noref_hold", "model_bandwidth", "model_rx"]
 MISMATCH_ROWS = f"they are 50-sample mismatch rows, whose figures at every corner are kept in {MISMATCH_PLACE}"
 ROWS_NOT_RUN = {
     "offset": MISMATCH_ROWS,
@@ -48,12 +49,34 @@ MODEL_BESIDE = {"bandwidth": "f3db_model_mhz"}
 BESIDE = [
     ("bandwidth at vy 0.1 V (MHz)", "bandwidth", "vy=0.3", "f3db_vy010_mhz"),
     ("bandwidth at vy 0.05 V (MHz)", "bandwidth", "vy=0.3", "f3db_vy005_mhz"),
-    ("iZ overshoot after Y returns from -0.3 V (%)", "recovery", "vy=0.3", "overshoot_pct"),
+    ("iZ overshoot after Y returns from -0.3 to 0.3 V (%)", "recovery", "vy=0.3", "overshoot_pct"),
     ("Y current while Y is held at -0.3 V, into the pin (uA)", "recovery", "vy=0.3", "iy_ua"),
+    ("iZ settling after Y returns from -0.3 to 0.05 V (ns)", "recovery", "vy=0.3", "settle_low_ns"),
+    ("iZ overshoot after Y returns from -0.3 to 0.05 V (%)", "recovery", "vy=0.3", "overshoot_low_pct"),
+    ("iZ below final 50 ns after Y steps from 0 to 0.05 V (%)", "from_zero", "vy=0.05", "iz_low_pct_50ns"),
+    ("iZ below final 50 ns after Y steps from 0 to 0.3 V (%)", "from_zero", "vy=0.3", "iz_low_pct_50ns"),
+    ("time of the lowest Z after the EN edge, vy 0.05 V (ns)", "enable_z", "vy=0.05", "z_min_ns"),
+    ("largest source-drain voltage of MP6C, vy 0.05 V (V)", "enable_z", "vy=0.05", "mp6c_vsd_max_v"),
+    ("largest gate-drain voltage of MP6C, vy 0.05 V (V)", "enable_z", "vy=0.05", "mp6c_vgd_max_v"),
+    ("largest voltage across the buffer's follower, vy 0.3 V (V)", "enable_z", "vy=0.3", "follower_max_v"),
+    ("largest voltage across the follower's cascode, vy 0.3 V (V)", "enable_z", "vy=0.3", "cascode_max_v"),
     ("OUT/VDD at 1 MHz (dB)", "supply", "", "psrr_out_1mhz_db"),
     ("OUT/VDD at 10 MHz (dB)", "supply", "", "psrr_out_10mhz_db"),
     ("Z/VDD at 1 MHz (dB)", "supply", "", "psrr_z_1mhz_db"),
     ("Z/VDD at 10 MHz (dB)", "supply", "", "psrr_z_10mhz_db"),
+]
+
+# label, bench, levels, figure, row that judges it, and the worst of the levels
+START = [
+    ("wake-up from the EN edge, vy 0.05 V (ns)", "wakeup", [0.05], "settle_ns", "wakeup_low", max),
+    ("wake-up from the EN edge, vy 0.1 V (ns)", "wakeup", [0.1], "settle_ns", "wakeup_low", max),
+    ("wake-up from the EN edge, vy 0.3 V (ns)", "wakeup", [0.3], "settle_ns", "wakeup", max),
+    ("step from 1 us at 0 V to 0.05 V (ns)", "from_zero", [0.05], "settle_ns", "from_zero", max),
+    ("step from 1 us at 0 V to 0.3 V (ns)", "from_zero", [0.3], "settle_ns", "from_zero", max),
+    ("iZ below final 50 ns after the step to 0.05 V (%)", "from_zero", [0.05], "iz_low_pct_50ns", None, max),
+    ("iZ below final 50 ns after the step to 0.3 V (%)", "from_zero", [0.3], "iz_low_pct_50ns", None, max),
+    ("return from -0.3 V to 0.05 V (ns)", "recovery", [0.3], "settle_low_ns", None, max),
+    ("lowest Z during enable, vy 0.05 and 0.3 V (V)", "enable_z", [0.05, 0.3], "z_min_v", "enable_z", min),
 ]
 
 MODEL_WORDS = {
@@ -255,7 +278,7 @@ def wakeup_curve(data):
 
 
 def wakeup_settles(stdout, corners, levels):
-    """Settling time in ns of the wakeup testbench at each (corner, vy), from one run's output."""
+    """Settling time in ns of the wakeup testbench at each (corner, vy), from the runs' output."""
     settles = {}
     for corner in corners:
         for vy in levels:
@@ -264,6 +287,21 @@ def wakeup_settles(stdout, corners, levels):
                 raise DatasheetError(f"wakeup at {corner}, vy {vy:g} V printed no settle_ns")
             settles[corner, vy] = figures["settle_ns"]
     return settles
+
+
+def start_figures(stdout, corners, lines=START):
+    """Each start line's figure at each corner, the worst of its levels, from the runs' output."""
+    values = {}
+    for label, bench, levels, key, _, worst in lines:
+        for corner in corners:
+            found = []
+            for vy in levels:
+                figures = bench_figures(stdout, bench, corner, f"vy={vy:g}")
+                if key not in figures:
+                    raise DatasheetError(f"{bench} at {corner}, vy {vy:g} V printed no {key}")
+                found.append(figures[key])
+            values[label, corner] = worst(found)
+    return values
 
 
 def wakeup_span(settles, least=300.0, most=1000.0):
@@ -400,7 +438,6 @@ class Datasheet:
         self.schematic = {}
         self.extracted = {}
         self.sweep = None
-        self.wakeup = None
         self.junction = None
         self.noise = None
         self.groups = {}
@@ -416,16 +453,13 @@ class Datasheet:
         if "bandwidth" in self.known:
             self.sweep = simulate(CONFIG, ["bandwidth"], CORNERS, f"{BUILD}/bandwidth_vy",
                                   ["--at", "vy=" + ",".join(f"{vy:g}" for vy in VY_SWEEP)])
-        if "wakeup" in self.known:
-            self.wakeup = simulate(CONFIG, ["wakeup"], CORNERS, f"{BUILD}/wakeup_vy",
-                                   ["--at", "vy=" + ",".join(f"{vy:g}" for vy in WAKEUP_VY)])
         if "junction" in config_benches(CORE_CONFIG):
             self.junction = simulate(CORE_CONFIG, ["junction"], CORNERS, f"{BUILD}/junction")
         if "model" in self.known:
             self.noise = simulate(CONFIG, ["model"], ["tt"], f"{BUILD}/model")
         self.groups = {"schematic runs": list(self.schematic.values()),
                        "extracted runs": list(self.extracted.values()),
-                       "bandwidth sweep": [self.sweep], "wake-up sweep": [self.wakeup],
+                       "bandwidth sweep": [self.sweep],
                        "junction run": [self.junction], "noise run": [self.noise]}
         self.groups = {name: runs for name, runs in self.groups.items() if None not in runs}
         for runs in self.groups.values():
@@ -668,6 +702,20 @@ class Datasheet:
         return (f"up to {abs(current):.0f} uA {words} ({current_corner}), iZ back within 1% in at most "
                 f"{settle:.0f} ns ({settle_corner})")
 
+    def block_start(self):
+        absent = [self.absent[bench] for bench in dict.fromkeys(line[1] for line in START) if bench in self.absent]
+        if absent:
+            self.fail(f"start: {'; '.join(absent)}")
+            return f"Not run: {'; '.join(absent)}.\n"
+        try:
+            values = start_figures(self.extracted_output(), CORNERS)
+        except DatasheetError as error:
+            self.fail(f"start: {error}")
+            return f"Not measured: {error}.\n"
+        rows = [[label, self.limit(row) if row in self.specs else "", *(number(values[label, c]) for c in CORNERS)]
+                for label, _, _, _, row, _ in START]
+        return table(["Figure", "Limit", *CORNERS], rows) + f"\n\nFrom {source('extracted runs')}.\n"
+
     def block_ratings(self):
         rows = [
             ["VDD", "1.7 to 1.9 V", "the specification's range, no stress beyond it simulated"],
@@ -778,16 +826,19 @@ class Datasheet:
         save(figure, "supply_rejection.png", "extracted core")
         return source("extracted runs")
 
+    def extracted_output(self):
+        return "\n".join(self.extracted[corner].stdout for corner in CORNERS)
+
     def draw_wakeup(self):
-        if self.wakeup is None:
-            raise DatasheetError(self.absent.get("wakeup", "the wake-up sweep was not run"))
-        settles = wakeup_settles(self.wakeup.stdout, CORNERS, WAKEUP_VY)
+        if "wakeup" in self.absent:
+            raise DatasheetError(self.absent["wakeup"])
+        settles = wakeup_settles(self.extracted_output(), CORNERS, WAKEUP_VY)
         plt = pyplot()
         figure, panels = plt.subplots(3, len(WAKEUP_VY), figsize=(9, 6), sharex=True)
         for column, vy in enumerate(WAKEUP_VY):
             upper, middle, lower = panels[:, column]
             for corner in CORNERS:
-                data = read_table(data_file(self.wakeup, "wakeup", corner, f"vy={vy:g}"),
+                data = read_table(data_file(self.extracted[corner], "wakeup", corner, f"vy={vy:g}"),
                                   ["time", "en", "iz", "vdd", "out"])
                 since, current, ratio = wakeup_curve(data)
                 upper.plot(since, current, color=COLOURS[corner], label=corner)
@@ -806,7 +857,7 @@ class Datasheet:
         panels[2, 0].set(ylabel="OUT (V)")
         panels[0, -1].legend(fontsize=7, ncol=2, loc="lower right")
         save(figure, "wakeup.png", "extracted core")
-        return source("wake-up sweep")
+        return source("extracted runs")
 
     def draw_noise(self):
         if self.noise is None:
@@ -866,6 +917,7 @@ class Datasheet:
                                 "with the 1% band (middle), and OUT (bottom), at vy 0.05, 0.1 and 0.3 V from left "
                                 "to right. Dotted lines mark each corner's settling time, the dashed line the "
                                 "200 ns limit."),
+            "start": self.block_start(),
             "powerdown": self.block_powerdown(),
             "model": self.block_model(model),
             "pending": self.block_pending(),

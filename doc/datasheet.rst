@@ -86,9 +86,10 @@ Absolute ratings
 
 No stress outside the operating range has been simulated except on Y. The recovery testbench
 drives the Y source to -0.3 V and the overrange testbench to VDD, each through the 1 kohm source
-for 1 us, and both return it to 0.3 V. Below ground the Y compensation sinks current out of Y,
-and above the range iZ rises past its full-scale value until the core saturates. Neither leaves a
-state that outlasts the excursion.
+for 1 us, and both return it to 0.3 V. The recovery testbench then repeats its excursion and
+returns Y to 0.05 V (see `Start from a light load`_). Below ground the Y compensation sinks current
+out of Y, and above the range iZ rises past its full-scale value until the core saturates. Neither
+leaves a state that outlasts the excursion.
 
 .. begin generated: ratings
 
@@ -99,7 +100,7 @@ VDD              1.7 to 1.9 V                    the specification's range, no s
 EN               VSS to VDD                      1.8 V CMOS input
 IREF             10 uA into the pin              8 and 12 uA not run
 Y, above range   VDD through 1 kohm for 1 us     up to 124 uA into Y (ff_hot), iZ back within 1% in at most 34 ns (ss_hot)
-Y, below ground  -0.3 V through 1 kohm for 1 us  up to 126 uA out of Y (ss_cold), iZ back within 1% in at most 159 ns (ss_hot)
+Y, below ground  -0.3 V through 1 kohm for 1 us  up to 127 uA out of Y (ss_cold), iZ back within 1% in at most 111 ns (ss_hot)
 ===============  ==============================  =============================================================================
 
 The Y rows come from the overrange and recovery testbenches, which return Y to 0.3 V after the excursion, in the extracted runs (`Runs`_).
@@ -114,9 +115,9 @@ its limit names a corner, and a stretch row gates nothing.
 
 .. begin generated: rows
 
-====================  ===========================  =============================================================================================================================================
+====================  ===========================  =================================================================================================================================================================================================================================
 Row                   Limit                        Definition
-====================  ===========================  =============================================================================================================================================
+====================  ===========================  =================================================================================================================================================================================================================================
 function              at most 0                    checks missed by the whole macro in a transient from enable through a staircase on Y
 function_tt           at most 0 at tt              checks missed by the whole macro in a transient from enable through a staircase on Y
 transfer              at most 2 %                  Z/X current transfer, worst \|iZ/iX - 1\| for X currents of 5 to 50 uA
@@ -127,6 +128,10 @@ transfer_mismatch     at least -2, at most 2 %     Z/X current transfer error at
 transfer_mismatch_50  at least -2, at most 2 %     Z/X current transfer error at 50 uA, mean plus and minus 3 sigma of mismatch, 50 mismatch samples
 wakeup                at most 200 ns               from the enable edge until the Z current stays within 1% of its final value, vy 0.3 V
 wakeup_rearm          at most 200 ns               from the enable edge that ends a 5 ns low pulse until the Z current stays within 1% of its final value, vy 0.3 V
+wakeup_low            at most 200 ns               from the enable edge at the bottom of the Y range until the Z current stays within 1% of its final value, vy 0.05, 0.1 V
+from_zero             at most 200 ns               from the step of the Y source that ends a rest of 1 us at 0 V after enable, until the Z current stays within 1% of its final value, vy 0.05, 0.3 V
+enable_z              at least -0.3 V              lowest voltage of Z, the core's output node, from the enable edge to 400 ns after it, vy 0.05, 0.3 V
+enable_z_device       at most 1.95 V               largest voltage between two terminals of any 1.8 V device on Z (MP6C, the buffer's follower and bootstrap cascode) through power-down and enable, within the 1.95 V to which the kit holds its 1.8 V models valid, vy 0.05, 0.3 V
 recovery              at most 200 ns               from the edge that returns Y to 0.3 V after 1 us at -0.3 V until the Z current stays within 1% of its final value, vy 0.3 V
 overrange             at most 200 ns               from the edge that returns the Y source to 0.3 V after 1 us at VDD until the Z current stays within 1% of its final value
 stability             at most 1 dB                 peaking of the responses from the Y source to X and to the buffer output, the start-up kick loop included at 0.01 V, vy 0.01, 0.05, 0.5 V
@@ -140,7 +145,7 @@ noref                 at least -10, at most 10 mV  VDD - OUT at the end of each 
 noref_hold            at most 200 ns               from the enable edge with IREF open until OUT stays within 50 mV below VDD, within the wake-up row's 200 ns
 model_bandwidth       at most 10 % at tt           \|model bandwidth / transistor bandwidth - 1\|, model fitted to block benches run at the same corner
 model_rx              at most 200 ohm at tt        X resistance of the fitted model at vy 0.3 V; 200 ohm is 2% of Rx, so the X voltage under load stays within the transfer row's 2%
-====================  ===========================  =============================================================================================================================================
+====================  ===========================  =================================================================================================================================================================================================================================
 
 .. end generated: rows
 
@@ -159,24 +164,28 @@ function              at most 0                    0             0
 function_tt           at most 0 at tt              0             0
 transfer              at most 2 %                  0.385         0.385
 transfer_fine         at most 0.5 %, stretch       0.385         0.385
-bandwidth             at least 20 MHz              35.5          38.2          38.6
+bandwidth             at least 20 MHz              35.5          38.1          38.5
 offset                at least -10, at most 10 mV  not run       not run
 transfer_mismatch     at least -2, at most 2 %     not run       not run
 transfer_mismatch_50  at least -2, at most 2 %     not run       not run
-wakeup                at most 200 ns               58.1          69.5
-wakeup_rearm          at most 200 ns               54.2          54.3
-recovery              at most 200 ns               82.2          140
+wakeup                at most 200 ns               73.7          74.9
+wakeup_rearm          at most 200 ns               72.5          73.6
+wakeup_low            at most 200 ns               134           133
+from_zero             at most 200 ns               106           98.8
+enable_z              at least -0.3 V              -0.0125       -0.0113
+enable_z_device       at most 1.95 V               1.83          1.82
+recovery              at most 200 ns               64.2          92.2
 overrange             at most 200 ns               28.8          28.2
 stability             at most 1 dB                 0             0
 startup               at most 10 mV                2.95          2.95
-powerdown             at most 3 uA at ff_hot       0.001         0.001
+powerdown             at most 3 uA at ff_hot       0.00101       0.00101
 active                at most 0.6 mA at tt         0.333         0.333
 supply_rejection      at most -30 dB               -38.9         -39.2
-xres                  at most 20 ohm, stretch      184 (missed)  184 (missed)
+xres                  at most 20 ohm, stretch      222 (missed)  222 (missed)
 aid_off               at most -150 mV at ss_hot    not run       not run
-noref                 at least -10, at most 10 mV  -0.000707     -0.00464
-noref_hold            at most 200 ns               32.8          31.6
-model_bandwidth       at most 10 % at tt           model only    model only    1.19
+noref                 at least -10, at most 10 mV  -0.00558      -0.00482
+noref_hold            at most 200 ns               79.3          77.9
+model_bandwidth       at most 10 % at tt           model only    model only    1.13
 model_rx              at most 200 ohm at tt        model only    model only    30.9
 ====================  ===========================  ============  ============  =====
 
@@ -189,24 +198,28 @@ function              at most 0                    0               0
 function_tt           at most 0 at tt              0               0
 transfer              at most 2 %                  0.649           0.649
 transfer_fine         at most 0.5 %, stretch       0.649 (missed)  0.649 (missed)
-bandwidth             at least 20 MHz              40.9            49.3            51.9
+bandwidth             at least 20 MHz              41              49.1            51.7
 offset                at least -10, at most 10 mV  not run         not run
 transfer_mismatch     at least -2, at most 2 %     not run         not run
 transfer_mismatch_50  at least -2, at most 2 %     not run         not run
-wakeup                at most 200 ns               83.2            98.4
-wakeup_rearm          at most 200 ns               57.9            57.3
-recovery              at most 200 ns               84.8            152
-overrange             at most 200 ns               29.8            29.2
+wakeup                at most 200 ns               78.6            80.4
+wakeup_rearm          at most 200 ns               77.3            79.2
+wakeup_low            at most 200 ns               130             147
+from_zero             at most 200 ns               78.2            104
+enable_z              at least -0.3 V              -0.0197         -0.0229
+enable_z_device       at most 1.95 V               1.72            1.71
+recovery              at most 200 ns               64.8            98.8
+overrange             at most 200 ns               29.8            29.8
 stability             at most 1 dB                 0               0
 startup               at most 10 mV                4.29            4.29
-powerdown             at most 3 uA at ff_hot       8.51e-05        8.51e-05
+powerdown             at most 3 uA at ff_hot       9.22e-05        9.22e-05
 active                at most 0.6 mA at tt         0.303           0.303
-supply_rejection      at most -30 dB               -35.2           -35.4
+supply_rejection      at most -30 dB               -35.1           -35.4
 xres                  at most 20 ohm, stretch      143 (missed)    143 (missed)
 aid_off               at most -150 mV at ss_hot    not run         not run
-noref                 at least -10, at most 10 mV  0.00189         -0.16
-noref_hold            at most 200 ns               39.7            39.6
-model_bandwidth       at most 10 % at tt           model only      model only      5.22
+noref                 at least -10, at most 10 mV  0.00343         0.003
+noref_hold            at most 200 ns               92.9            92.8
+model_bandwidth       at most 10 % at tt           model only      model only      5.4
 model_rx              at most 200 ohm at tt        model only      model only      60.9
 ====================  ===========================  ==============  ==============  =====
 
@@ -219,24 +232,28 @@ function              at most 0                    0             0
 function_tt           at most 0 at tt              0             0
 transfer              at most 2 %                  0.457         0.457
 transfer_fine         at most 0.5 %, stretch       0.457         0.457
-bandwidth             at least 20 MHz              27.8          29.8          29.6
+bandwidth             at least 20 MHz              27.8          29.7          29.5
 offset                at least -10, at most 10 mV  not run       not run
 transfer_mismatch     at least -2, at most 2 %     not run       not run
 transfer_mismatch_50  at least -2, at most 2 %     not run       not run
-wakeup                at most 200 ns               65.1          81.7
-wakeup_rearm          at most 200 ns               57.5          57.6
-recovery              at most 200 ns               107           159
-overrange             at most 200 ns               34.8          33.8
+wakeup                at most 200 ns               77.3          78.8
+wakeup_rearm          at most 200 ns               76.7          77.7
+wakeup_low            at most 200 ns               175           175
+from_zero             at most 200 ns               142           130
+enable_z              at least -0.3 V              -0.00932      -0.00835
+enable_z_device       at most 1.95 V               1.73          1.72
+recovery              at most 200 ns               88.2          111
+overrange             at most 200 ns               34.8          34.2
 stability             at most 1 dB                 0             0
 startup               at most 10 mV                3.47          3.47
-powerdown             at most 3 uA at ff_hot       0.0393        0.0393
+powerdown             at most 3 uA at ff_hot       0.0394        0.0394
 active                at most 0.6 mA at tt         0.298         0.298
-supply_rejection      at most -30 dB               -37.1         -37.4
+supply_rejection      at most -30 dB               -37.1         -37.3
 xres                  at most 20 ohm, stretch      235 (missed)  235 (missed)
 aid_off               at most -150 mV at ss_hot    not run       not run
-noref                 at least -10, at most 10 mV  -0.00583      0.00326
-noref_hold            at most 200 ns               37.8          37.6
-model_bandwidth       at most 10 % at tt           model only    model only    0.751
+noref                 at least -10, at most 10 mV  0.00354       -0.0046
+noref_hold            at most 200 ns               107           107
+model_bandwidth       at most 10 % at tt           model only    model only    0.765
 model_rx              at most 200 ohm at tt        model only    model only    42.9
 ====================  ===========================  ============  ============  =====
 
@@ -249,24 +266,28 @@ function              at most 0                    0               0
 function_tt           at most 0 at tt              0               0
 transfer              at most 2 %                  0.794           0.794
 transfer_fine         at most 0.5 %, stretch       0.794 (missed)  0.794 (missed)
-bandwidth             at least 20 MHz              26.8            28              28.8
+bandwidth             at least 20 MHz              26.8            28              28.7
 offset                at least -10, at most 10 mV  not run         not run
 transfer_mismatch     at least -2, at most 2 %     not run         not run
 transfer_mismatch_50  at least -2, at most 2 %     not run         not run
-wakeup                at most 200 ns               57.7            60.1
-wakeup_rearm          at most 200 ns               57.6            58.1
-recovery              at most 200 ns               97.8            151
+wakeup                at most 200 ns               73.6            75
+wakeup_rearm          at most 200 ns               72.9            74.2
+wakeup_low            at most 200 ns               159             161
+from_zero             at most 200 ns               152             160
+enable_z              at least -0.3 V              -0.00994        -0.00892
+enable_z_device       at most 1.95 V               1.93            1.92
+recovery              at most 200 ns               80.8            110
 overrange             at most 200 ns               33.2            33.2
 stability             at most 1 dB                 0               0
 startup               at most 10 mV                5.09            5.09
 powerdown             at most 3 uA at ff_hot       1.04            1.04
-active                at most 0.6 mA at tt         0.362           0.362
-supply_rejection      at most -30 dB               -37.6           -37.9
-xres                  at most 20 ohm, stretch      299 (missed)    299 (missed)
+active                at most 0.6 mA at tt         0.363           0.363
+supply_rejection      at most -30 dB               -37.6           -37.8
+xres                  at most 20 ohm, stretch      307 (missed)    307 (missed)
 aid_off               at most -150 mV at ss_hot    not run         not run
-noref                 at least -10, at most 10 mV  0.00661         0.00547
-noref_hold            at most 200 ns               27.4            26.8
-model_bandwidth       at most 10 % at tt           model only      model only      2.69
+noref                 at least -10, at most 10 mV  0.0531          0.0529
+noref_hold            at most 200 ns               69.4            69.3
+model_bandwidth       at most 10 % at tt           model only      model only      2.61
 model_rx              at most 200 ohm at tt        model only      model only      35.9
 ====================  ===========================  ==============  ==============  =====
 
@@ -279,24 +300,28 @@ function              at most 0                    0             0
 function_tt           at most 0 at tt              0             0
 transfer              at most 2 %                  0.34          0.34
 transfer_fine         at most 0.5 %, stretch       0.34          0.34
-bandwidth             at least 20 MHz              42.8          46            46.9
+bandwidth             at least 20 MHz              42.8          45.9          46.8
 offset                at least -10, at most 10 mV  not run       not run
 transfer_mismatch     at least -2, at most 2 %     not run       not run
 transfer_mismatch_50  at least -2, at most 2 %     not run       not run
-wakeup                at most 200 ns               53.3          57.4
-wakeup_rearm          at most 200 ns               52            52.6
-recovery              at most 200 ns               65.2          120
+wakeup                at most 200 ns               70.3          71
+wakeup_rearm          at most 200 ns               69.2          70.2
+wakeup_low            at most 200 ns               109           107
+from_zero             at most 200 ns               79.8          76.8
+enable_z              at least -0.3 V              -0.0169       -0.0151
+enable_z_device       at most 1.95 V               1.92          1.91
+recovery              at most 200 ns               50.2          78.2
 overrange             at most 200 ns               24.2          23.8
-stability             at most 1 dB                 0             0.0354
+stability             at most 1 dB                 0             0
 startup               at most 10 mV                2.94          2.94
-powerdown             at most 3 uA at ff_hot       0.000141      0.000141
+powerdown             at most 3 uA at ff_hot       0.00015       0.00015
 active                at most 0.6 mA at tt         0.376         0.376
 supply_rejection      at most -30 dB               -39.8         -40.1
-xres                  at most 20 ohm, stretch      157 (missed)  157 (missed)
+xres                  at most 20 ohm, stretch      334 (missed)  334 (missed)
 aid_off               at most -150 mV at ss_hot    not run       not run
-noref                 at least -10, at most 10 mV  -0.000481     -0.000357
-noref_hold            at most 200 ns               27.3          27.3
-model_bandwidth       at most 10 % at tt           model only    model only    2.04
+noref                 at least -10, at most 10 mV  -0.000522     -0.00161
+noref_hold            at most 200 ns               58.6          58.7
+model_bandwidth       at most 10 % at tt           model only    model only    1.97
 model_rx              at most 200 ohm at tt        model only    model only    23.1
 ====================  ===========================  ============  ============  =====
 
@@ -308,26 +333,44 @@ The testbenches print further figures beside their rows.
 
 .. begin generated: beside
 
-======================================================  =========  ========  =======  ========  ========  ========
-Figure                                                  Netlist    tt        ss_cold  ss_hot    ff_hot    ff_cold
-======================================================  =========  ========  =======  ========  ========  ========
-bandwidth at vy 0.1 V (MHz)                             extracted  16.4      22.1     11.2      11.7      22.2
-bandwidth at vy 0.1 V (MHz)                             schematic  16        21.4     11        11.6      21.5
-bandwidth at vy 0.05 V (MHz)                            extracted  7.83      10.1     4.97      5.72      11.5
-bandwidth at vy 0.05 V (MHz)                            schematic  7.9       10.1     5.06      5.84      11.5
-iZ overshoot after Y returns from -0.3 V (%)            extracted  6.69      14.6     1.09      6.87e-05  9.56
-iZ overshoot after Y returns from -0.3 V (%)            schematic  0.000245  3.99     0.000152  5.44e-05  0.000251
-Y current while Y is held at -0.3 V, into the pin (uA)  extracted  -114      -126     -105      -105      -122
-Y current while Y is held at -0.3 V, into the pin (uA)  schematic  -114      -127     -105      -104      -122
-OUT/VDD at 1 MHz (dB)                                   extracted  -39.2     -35.4    -37.4     -37.9     -40.1
-OUT/VDD at 1 MHz (dB)                                   schematic  -38.9     -35.2    -37.1     -37.6     -39.8
-OUT/VDD at 10 MHz (dB)                                  extracted  -33.9     -25.8    -33.1     -32.7     -34.5
-OUT/VDD at 10 MHz (dB)                                  schematic  -30.1     -24.1    -28.9     -29.7     -31.1
-Z/VDD at 1 MHz (dB)                                     extracted  -50.9     -43.4    -50.6     -50.3     -51.1
-Z/VDD at 1 MHz (dB)                                     schematic  -50.5     -42.8    -50       -50       -50.9
-Z/VDD at 10 MHz (dB)                                    extracted  -49       -32.9    -47.2     -53.5     -48.5
-Z/VDD at 10 MHz (dB)                                    schematic  -40.2     -29.2    -38.4     -40.8     -42.3
-======================================================  =========  ========  =======  ========  ========  ========
+===========================================================  =========  ========  =======  ========  ========  ========
+Figure                                                       Netlist    tt        ss_cold  ss_hot    ff_hot    ff_cold
+===========================================================  =========  ========  =======  ========  ========  ========
+bandwidth at vy 0.1 V (MHz)                                  extracted  16.4      22.1     11.2      11.7      22.2
+bandwidth at vy 0.1 V (MHz)                                  schematic  16        21.5     11        11.7      21.6
+bandwidth at vy 0.05 V (MHz)                                 extracted  7.84      10.1     4.99      5.72      11.5
+bandwidth at vy 0.05 V (MHz)                                 schematic  7.93      10.2     5.1       5.86      11.5
+iZ overshoot after Y returns from -0.3 to 0.3 V (%)          extracted  7.21      14.4     1.3       2.73e-05  10.1
+iZ overshoot after Y returns from -0.3 to 0.3 V (%)          schematic  7e-05     3.97     0.000105  5.71e-05  3.21e-05
+Y current while Y is held at -0.3 V, into the pin (uA)       extracted  -115      -127     -106      -106      -123
+Y current while Y is held at -0.3 V, into the pin (uA)       schematic  -115      -127     -105      -105      -123
+iZ settling after Y returns from -0.3 to 0.05 V (ns)         extracted  269       260      351       331       221
+iZ settling after Y returns from -0.3 to 0.05 V (ns)         schematic  216       161      291       295       175
+iZ overshoot after Y returns from -0.3 to 0.05 V (%)         extracted  3.25      9.64     1.46      6.74e-06  4.89
+iZ overshoot after Y returns from -0.3 to 0.05 V (%)         schematic  0.000173  0.502    0.0531    1.05e-05  4.35e-06
+iZ below final 50 ns after Y steps from 0 to 0.05 V (%)      extracted  28.8      17.9     40.1      40.5      13.3
+iZ below final 50 ns after Y steps from 0 to 0.05 V (%)      schematic  23.4      13.1     35.1      36.1      11
+iZ below final 50 ns after Y steps from 0 to 0.3 V (%)       extracted  0.481     0.868    -0.892    2.5       0.0592
+iZ below final 50 ns after Y steps from 0 to 0.3 V (%)       schematic  0.104     0.258    1.57      1.49      0.00848
+time of the lowest Z after the EN edge, vy 0.05 V (ns)       extracted  2.79      57.6     4.19      2.79      6.41
+time of the lowest Z after the EN edge, vy 0.05 V (ns)       schematic  2.58      56.6     3.79      2.74      5.61
+largest source-drain voltage of MP6C, vy 0.05 V (V)          extracted  1.81      1.71     1.72      1.91      1.91
+largest source-drain voltage of MP6C, vy 0.05 V (V)          schematic  1.82      1.72     1.73      1.92      1.92
+largest gate-drain voltage of MP6C, vy 0.05 V (V)            extracted  1.82      1.71     1.72      1.92      1.91
+largest gate-drain voltage of MP6C, vy 0.05 V (V)            schematic  1.83      1.72     1.73      1.93      1.92
+largest voltage across the buffer's follower, vy 0.3 V (V)   extracted  0.873     1.02     0.83      0.685     0.867
+largest voltage across the buffer's follower, vy 0.3 V (V)   schematic  0.874     1.02     0.831     0.686     0.867
+largest voltage across the follower's cascode, vy 0.3 V (V)  extracted  0.681     0.876    0.624     0.457     0.69
+largest voltage across the follower's cascode, vy 0.3 V (V)  schematic  0.681     0.874    0.626     0.458     0.691
+OUT/VDD at 1 MHz (dB)                                        extracted  -39.2     -35.4    -37.3     -37.8     -40.1
+OUT/VDD at 1 MHz (dB)                                        schematic  -38.9     -35.1    -37.1     -37.6     -39.8
+OUT/VDD at 10 MHz (dB)                                       extracted  -34.1     -26.2    -33.5     -33.1     -34.6
+OUT/VDD at 10 MHz (dB)                                       schematic  -30.3     -24.5    -29.2     -30.1     -31.3
+Z/VDD at 1 MHz (dB)                                          extracted  -50.9     -43.4    -50.7     -50.3     -51.1
+Z/VDD at 1 MHz (dB)                                          schematic  -50.5     -42.8    -50       -50       -50.9
+Z/VDD at 10 MHz (dB)                                         extracted  -49.3     -32.8    -47.5     -54       -48.7
+Z/VDD at 10 MHz (dB)                                         schematic  -40.2     -29.2    -38.4     -40.8     -42.2
+===========================================================  =========  ========  =======  ========  ========  ========
 
 From the extracted runs and the schematic runs (`Runs`_).
 
@@ -349,14 +392,14 @@ of the function testbench, whose Y source steps through 0, 0.05, 0.1, 0.2, 0.3, 
 =======  ============  =====  =======  ======  ======  =======
 Plateau  Y source (V)  tt     ss_cold  ss_hot  ff_hot  ff_cold
 =======  ============  =====  =======  ======  ======  =======
-1        0             0.687  0.861    0.634   0.477   0.699
+1        0             0.692  0.868    0.640   0.480   0.703
 2        0.05          0.711  0.886    0.657   0.498   0.723
 3        0.1           0.735  0.911    0.681   0.522   0.747
 4        0.2           0.783  0.959    0.729   0.569   0.796
 5        0.3           0.832  1.008    0.778   0.617   0.845
 6        0.5           0.929  1.104    0.874   0.714   0.942
 7        0.05          0.711  0.886    0.657   0.498   0.723
-8        0             0.689  0.865    0.636   0.477   0.701
+8        0             0.692  0.868    0.640   0.480   0.703
 =======  ============  =====  =======  ======  ======  =======
 
 From 0.05 to 0.5 V on Y, OUT lies between 0.50 V (ff_hot, 0.05 V) and 1.10 V (ss_cold, 0.5 V). At one input the corners move OUT by up to 0.39 V (at 0.3 V), while the whole input range moves it by 0.216 to 0.220 V at any one corner.
@@ -395,14 +438,14 @@ iX and the bandwidth falls at the bottom of the input range.
 ======  ========  =============  ============  ============  =============
 Vy (V)  tt (MHz)  ss_cold (MHz)  ss_hot (MHz)  ff_hot (MHz)  ff_cold (MHz)
 ======  ========  =============  ============  ============  =============
-0.05    7.83      10.1           4.97          5.72          11.5
+0.05    7.84      10.1           4.99          5.72          11.5
 0.075   12.3      16.3           8.09          8.83          17.3
 0.1     16.4      22.1           11.2          11.7          22.2
-0.15    23.4      32.1           16.8          16.9          30.2
-0.2     29.2      39.5           21.7          21.1          36.4
-0.3     38.2      49.3           29.8          28            46
-0.4     43.6      55.4           35.3          33.5          51.9
-0.5     46        59.1           38.4          37.5          53.2
+0.15    23.4      32             16.8          16.8          30.2
+0.2     29.1      39.5           21.7          21.1          36.4
+0.3     38.1      49.1           29.7          28            45.9
+0.4     43.5      55.1           35.2          33.4          51.9
+0.5     46        58.9           38.4          37.5          53.2
 ======  ========  =============  ============  ============  =============
 
 .. figure:: bandwidth_vy.png
@@ -450,8 +493,8 @@ corner.
 ========================================  =========  ========  ========  =======  =======  ========
 Figure                                    Netlist    tt        ss_cold   ss_hot   ff_hot   ff_cold
 ========================================  =========  ========  ========  =======  =======  ========
-supply current with EN low (uA)           extracted  0.001     8.51e-05  0.0393   1.04     0.000141
-supply current with EN low (uA)           schematic  0.001     8.51e-05  0.0393   1.04     0.000141
+supply current with EN low (uA)           extracted  0.00101   9.22e-05  0.0394   1.04     0.00015
+supply current with EN low (uA)           schematic  0.00101   9.22e-05  0.0394   1.04     0.00015
 Y current with EN low, into the pin (uA)  extracted  1.13e-05  4.51e-06  0.00117  0.00201  4.55e-06
 Y current with EN low, into the pin (uA)  schematic  1.13e-05  4.51e-06  0.00117  0.00201  4.55e-06
 ========================================  =========  ========  ========  =======  =======  ========
@@ -463,7 +506,7 @@ Magic extracts the wells of the drawn core as capacitance only, so the power-dow
 =========================  =======  =======  ======  ======  =======
 Current                    tt       ss_cold  ss_hot  ff_hot  ff_cold
 =========================  =======  =======  ======  ======  =======
-core devices (nA)          0.689    0.0412   30.7    776     0.0685
+core devices (nA)          0.691    0.043    30.8    776     0.0707
 p-well junction (nA)       0.00416  0.00413  0.516   0.368   0.00305
 deep n-well junction (nA)  0.00182  0.0017   0.713   0.713   0.0019
 =========================  =======  =======  ======  ======  =======
@@ -475,21 +518,62 @@ From the junction run (`Runs`_).
 Wake-up
 -------
 
-A one-shot on the rising edge of EN injects at least 20 uA into the followers' gate node for about
-40 ns, which starts the core from its zero-current state. The wakeup row runs from the EN edge
-until iZ stays within 1% of its final value, with 0.3 V on Y, and wakeup_rearm repeats it after a
-5 ns low pulse on EN. At the bottom of the input range the start is slower, since the core then
-carries only a few uA once the one-shot ends. With 0.05 V on Y, iZ settles 200 ns (ff_hot) to
-810 ns (ss_cold) after the EN edge, from the runs kept in *Design review*, section Review of the
-reference detector.
+A one-shot on the rising edge of EN acts for about 40 ns. It injects at least 20 uA into the
+followers' gate node, which starts the core from its zero-current state, and sinks 20 uA more from
+PB, which settles PB and the reference detector early in the wake-up. It also ties the cascode bias
+VCP to the gate of the replica's sink, so VCP reaches its working level without waiting for iX,
+which is only a few uA at the bottom of the input range. The extra PB current raises the buffer's
+current and its source-gate drop too, so OUT can pass above full scale while the one-shot lasts and
+falls back when it ends, as the OUT panel of the plot shows.
+
+The wakeup row runs from the EN edge until iZ stays within 1% of its final value with 0.3 V on Y,
+wakeup_low repeats it at 0.05 and 0.1 V, and wakeup_rearm repeats it at 0.3 V after a 5 ns low
+pulse on EN. The plot shows the three levels of Y side by side, and the times at every corner are
+given in `Start from a light load`_.
 
 .. begin generated: wakeup
 
 .. figure:: wakeup.png
 
-   Z current after the rising edge of EN at vy 0.3 V (top), its distance from the final value with the 1% band (middle), and OUT (bottom). Dotted lines mark each corner's settling time, the dashed line the 200 ns limit. From the extracted runs (`Runs`_).
+   Z current after the rising edge of EN (top), its distance from the final value with the 1% band (middle), and OUT (bottom), at vy 0.05, 0.1 and 0.3 V from left to right. Dotted lines mark each corner's settling time, the dashed line the 200 ns limit. From the extracted runs (`Runs`_).
 
 .. end generated: wakeup
+
+Start from a light load
+-----------------------
+
+A peak-current loop samples the replica only while the switch is on, so Y falls to near 0 V in
+every off-time and each on-time starts the conveyor from little or no current. While Y rests at
+0 V the proportional kick holds the core at a small current of its own (near 1.5 uA at tt), so a
+step of Y starts from there rather than from zero. The from_zero testbench enables the macro with the Y source at 0 V, holds it there for
+1 us and then steps it in 5 ns to 0.05 or 0.3 V. The recovery testbench ends with a second
+excursion to -0.3 V that returns Y to 0.05 V, the bottom of the range. No row judges that return.
+
+The table gives the wake-up at the three levels of Y, the settling of iZ after the step from rest,
+how far iZ still lies below its final value 50 ns after that step, the return from below ground to
+0.05 V, and the lowest voltage on Z during enable. All times run until iZ stays within 1% of its
+final value. A negative figure in the rows of iZ below final means that iZ lies above its final
+value.
+
+.. begin generated: start
+
+=================================================  ===============  =======  =======  ========  ========  =======
+Figure                                             Limit            tt       ss_cold  ss_hot    ff_hot    ff_cold
+=================================================  ===============  =======  =======  ========  ========  =======
+wake-up from the EN edge, vy 0.05 V (ns)           at most 200 ns   133      147      175       161       107
+wake-up from the EN edge, vy 0.1 V (ns)            at most 200 ns   79.4     86.9     101       99.5      70
+wake-up from the EN edge, vy 0.3 V (ns)            at most 200 ns   74.9     80.4     78.8      75        71
+step from 1 us at 0 V to 0.05 V (ns)               at most 200 ns   98.8     104      130       160       76.8
+step from 1 us at 0 V to 0.3 V (ns)                at most 200 ns   38.8     49.2     49.8      56.2      36.8
+iZ below final 50 ns after the step to 0.05 V (%)                   28.8     17.9     40.1      40.5      13.3
+iZ below final 50 ns after the step to 0.3 V (%)                    0.481    0.868    -0.892    2.5       0.0592
+return from -0.3 V to 0.05 V (ns)                                   269      260      351       331       221
+lowest Z during enable, vy 0.05 and 0.3 V (V)      at least -0.3 V  -0.0113  -0.0229  -0.00835  -0.00892  -0.0151
+=================================================  ===============  =======  =======  ========  ========  =======
+
+From the extracted runs (`Runs`_).
+
+.. end generated: start
 
 IREF absent
 -----------
@@ -497,16 +581,18 @@ IREF absent
 Without IREF the core still starts and follows Y, but PB carries no current and the buffer has
 none. A detector in the buffer compares a half-unit copy of the PB current with a weak sink of
 long NMOS devices. With the reference missing it opens the return of the follower's bootstrap
-and lifts OUT to VDD through a PMOS pair gated by ENB. A reading above every valid one ends each
-on-time at the comparator, which is the safe reading in a peak-current loop. Holding OUT at VSS,
-as in power-down, would read zero current and leave the switch on.
+and lifts OUT to VDD through a PMOS pair, one device on the detector and the other on a delayed
+copy of the enable. A reading above every valid one ends each on-time at the comparator, which is
+the safe reading in a peak-current loop. Holding OUT at VSS, as in power-down, would read zero
+current and leave the switch on.
 
 The noref testbench runs the macro with IREF open and EN high through a staircase on Y. Its rows
 hold OUT within 10 mV of VDD on every plateau (noref) and require it there within 200 ns of the EN
 edge (noref_hold). Both are met at every corner (`Electrical characteristics`_). The detector
-loads only PB, never IREF. During a normal enable it acts until PB settles, so OUT rises above
-full scale for about 30 ns inside the wake-up time, as the OUT panel of the wake-up plot shows.
-OUT is valid only once the wake-up time has passed.
+loads only PB, never IREF. The lift of OUT waits 30 to 70 ns after the EN edge on a ramp of its
+own, by when the one-shot has settled PB and the detector, so it does not act at a normal enable.
+With IREF open, OUT reaches VDD once that wait has passed, which sets the noref_hold figures. OUT
+is valid only once the wake-up time has passed.
 
 The detector is meant for a reference that is missing at enable. It trips only when the PB
 current falls below 7 to 25% of nominal, between 0.68 uA (ss_hot) and 2.52 uA (ff_cold) of IREF,
@@ -543,52 +629,52 @@ fitted model, are kept in *Linearity and noise of the model* (``make linearity``
 
 .. begin generated: model
 
-=========================  ===========  ======================================================  ======  =======  ======  =======  =======
-Figure                     Unit         Meaning                                                 tt      ss_cold  ss_hot  ff_hot   ff_cold
-=========================  ===========  ======================================================  ======  =======  ======  =======  =======
-bw_error_pct               %            model bandwidth against the transistors, \|ratio - 1\|  1.19    5.215    0.7513  2.692    2.044
-f3db_transistors_mhz       MHz          bandwidth of the transistors in the same run, vy 0.3 V  38.16   49.29    29.78   28.01    45.97
-f3db_model_mhz             MHz          bandwidth of the model, vy 0.3 V                        38.62   51.86    29.56   28.76    46.91
-alpha                                   current gain from X to Z                                0.9956  0.9935   0.9948  0.9931   0.996
-z_offset_na                nA           Z current at zero X current                             33.59   34.81    40.54   99.32    34.34
-beta                                    voltage gain from Y to the open X port                  0.9942  0.993    0.992   0.9939   0.9945
-f_beta_mhz                 MHz          pole of the voltage gain's doublet                      123.8   60.27    37.57   105.9    429.4
-f_beta_zero_mhz            MHz          zero of the voltage gain's doublet                      114.1   71.9     36.57   95.48    254.8
-f_beta2_mhz                MHz          far pole of the voltage gain                            523.9   477.6    384.6   469.6    429.4
-offset_mv                  mV           offset of Vx at zero Vy and iX                          3.076   2.109    3.901   5        3.079
-rx_ohm                     ohm          resistance seen into X at low frequency                 30.87   60.88    42.9    35.86    23.13
-lx_uh                      uH           first inductive section of X                            10.25   12.48    0.5478  14.06    5.98
-rp_ohm                     ohm          resistance across lx                                    2412    1286     2181    2874     1670
-l2_uh                      uH           second inductive section of X                           0.7764  1.636    18.88   0.5283   0.8292
-r2_ohm                     ohm          resistance across l2                                    975     3286     3640    1690     1159
-cx_ff                      fF           capacitance across the X port                           189.4   307.1    211.7   193.6    182.1
-gy_us                      uS           conductance seen into Y                                 0.3253  3.795    0.2608  0.1859   0.2679
-cy_ff                      fF           capacitance at Y                                        128.1   84.02    130.4   128.4    126.1
-ro_mohm                    Mohm         resistance seen into Z                                  29.89   27.88    32.76   15.46    25.94
-co_ff                      fF           capacitance at Z                                        9.509   8.945    9.429   10.08    9.513
-f_d2_mhz                   MHz          pole pair of the mirror's diode node                    76.7    133.9    59.2    59.58    95.56
-q_d2                                    quality factor of that pole pair                        0.4829  0.4072   0.4936  0.4936   0.4668
-f_zero_mhz                 MHz          right-half-plane zero of the current gain               183     108.5    135.3   167.5    239.3
-buffer_gain                             buffer gain, Z to OUT                                   0.9881  0.9882   0.984   0.9799   0.9903
-f_buffer_mhz               MHz          first pole of the buffer into 1 pF                      92.4    108.5    78.33   79.09    107.3
-f_buffer2_mhz              MHz          second pole of the buffer                               3631    1e+07    3103    3891     3880
-cgs_buffer_ff              fF           gate-source capacitance of the buffer's follower        191.4   161.6    197.7   216.5    187.6
-rx_load_kohm               kohm         Rx                                                      9.998   10.98    11.95   9.103    8.364
-rz_load_kohm               kohm         Rz                                                      4.999   5.491    5.976   4.552    4.182
-transfer_error_pct         %            worst \|iZ/iX - 1\|, 5 to 50 uA                         0.3732  0.5851   0.4371  1.3      0.3281
-follower_noise_nv          nV/sqrt(Hz)  noise of the follower pair, in series with X            13.07   10.66    17.95   15.88    9.833
-mirror_noise_pa            pA/sqrt(Hz)  noise current of the mirror into Z                      3.205   2.911    3.257   3.529    3.233
-buffer_noise_nv            nV/sqrt(Hz)  noise of the buffer, at its input                       6.118   4.938    7.793   7.805    4.941
-bias_noise_nv              nV/sqrt(Hz)  noise of the bias lines, at OUT                         31.22   23.44    38.33   42.43    26.44
-rx_noise_ratio                          Rx noise against 4kT Rx                                 0.9751  0.9252   0.9521  0.9754   0.9875
-rz_noise_ratio                          Rz noise against 4kT/Rz                                 0.9963  0.9986   0.9941  0.9956   0.9978
-noise_transistors_1mhz_nv  nV/sqrt(Hz)  noise at OUT at 1 MHz, transistors                      39.63   33.7     47.45   48.55    34.46
-noise_model_1mhz_nv        nV/sqrt(Hz)  noise at OUT at 1 MHz, model                            39.88   33.15    48.09   49.76    34.31
-noise_error_10mhz_pct      %            model noise against the transistors at 10 MHz           1.849   3.116    1.399   -0.3129  2.184
-noise_transistors_uv       uV           noise at OUT from 1 kHz to 100 MHz, transistors         221.4   208.5    260.4   238.8    190.5
-noise_model_uv             uV           noise at OUT from 1 kHz to 100 MHz, model               233.6   222.3    275.6   249.6    200.6
-fit_error_pct              %            worst error of the port fits below 100 MHz              2.788   8.241    3.183   3.472    2.416
-=========================  ===========  ======================================================  ======  =======  ======  =======  =======
+=========================  ===========  ======================================================  ======  =======  ======  ======  =======
+Figure                     Unit         Meaning                                                 tt      ss_cold  ss_hot  ff_hot  ff_cold
+=========================  ===========  ======================================================  ======  =======  ======  ======  =======
+bw_error_pct               %            model bandwidth against the transistors, \|ratio - 1\|  1.127   5.403    0.7654  2.613   1.973
+f3db_transistors_mhz       MHz          bandwidth of the transistors in the same run, vy 0.3 V  38.09   49.07    29.71   27.96   45.9
+f3db_model_mhz             MHz          bandwidth of the model, vy 0.3 V                        38.52   51.72    29.48   28.69   46.81
+alpha                                   current gain from X to Z                                0.9956  0.9935   0.9948  0.9931  0.996
+z_offset_na                nA           Z current at zero X current                             33.71   34.84    40.54   99.32   34.34
+beta                                    voltage gain from Y to the open X port                  0.9942  0.993    0.992   0.9939  0.9945
+f_beta_mhz                 MHz          pole of the voltage gain's doublet                      122.9   60.66    37.18   105.4   428.3
+f_beta_zero_mhz            MHz          zero of the voltage gain's doublet                      113.4   72.42    36.2    95.14   254.5
+f_beta2_mhz                MHz          far pole of the voltage gain                            522.7   475.3    383.2   468.4   428.3
+offset_mv                  mV           offset of Vx at zero Vy and iX                          3.076   2.109    3.901   5       3.079
+rx_ohm                     ohm          resistance seen into X at low frequency                 30.87   60.88    42.9    35.86   23.13
+lx_uh                      uH           first inductive section of X                            10.26   12.48    0.5434  14.08   5.989
+rp_ohm                     ohm          resistance across lx                                    2406    1284     1905    2871    1668
+l2_uh                      uH           second inductive section of X                           0.7853  1.645    18.91   0.5317  0.831
+r2_ohm                     ohm          resistance across l2                                    982.9   3238     3639    1590    1164
+cx_ff                      fF           capacitance across the X port                           189.9   306.4    210.8   193.1   182.6
+gy_us                      uS           conductance seen into Y                                 0.3253  3.795    0.2608  0.1859  0.2679
+cy_ff                      fF           capacitance at Y                                        127.8   84.37    130.4   128.3   125.7
+ro_mohm                    Mohm         resistance seen into Z                                  29.89   27.88    32.76   15.46   25.94
+co_ff                      fF           capacitance at Z                                        9.521   8.949    9.443   10.09   9.521
+f_d2_mhz                   MHz          pole pair of the mirror's diode node                    76.74   133.8    59.23   59.62   95.58
+q_d2                                    quality factor of that pole pair                        0.482   0.407    0.4927  0.4925  0.4662
+f_zero_mhz                 MHz          right-half-plane zero of the current gain               182.9   108.7    135.1   167.2   239.4
+buffer_gain                             buffer gain, Z to OUT                                   0.9881  0.9885   0.984   0.9799  0.9903
+f_buffer_mhz               MHz          first pole of the buffer into 1 pF                      92.39   108      78.32   79.08   107.2
+f_buffer2_mhz              MHz          second pole of the buffer                               3541    1e+07    3029    3839    3808
+cgs_buffer_ff              fF           gate-source capacitance of the buffer's follower        191.4   161.8    197.7   216.5   187.6
+rx_load_kohm               kohm         Rx                                                      9.998   10.98    11.95   9.103   8.364
+rz_load_kohm               kohm         Rz                                                      4.999   5.491    5.976   4.552   4.182
+transfer_error_pct         %            worst \|iZ/iX - 1\|, 5 to 50 uA                         0.3732  0.5852   0.4371  1.3     0.3281
+follower_noise_nv          nV/sqrt(Hz)  noise of the follower pair, in series with X            13.07   10.66    17.95   15.88   9.834
+mirror_noise_pa            pA/sqrt(Hz)  noise current of the mirror into Z                      3.203   2.91     3.255   3.527   3.232
+buffer_noise_nv            nV/sqrt(Hz)  noise of the buffer, at its input                       6.118   4.937    7.793   7.805   4.941
+bias_noise_nv              nV/sqrt(Hz)  noise of the bias lines, at OUT                         30.98   23.17    37.99   42.16   26.28
+rx_noise_ratio                          Rx noise against 4kT Rx                                 0.9751  0.925    0.9521  0.9754  0.9875
+rz_noise_ratio                          Rz noise against 4kT/Rz                                 0.9963  0.9981   0.9941  0.9956  0.9978
+noise_transistors_1mhz_nv  nV/sqrt(Hz)  noise at OUT at 1 MHz, transistors                      39.61   33.68    47.41   48.51   34.44
+noise_model_1mhz_nv        nV/sqrt(Hz)  noise at OUT at 1 MHz, model                            39.7    32.96    47.82   49.51   34.19
+noise_error_10mhz_pct      %            model noise against the transistors at 10 MHz           2.946   4.048    2.742   1.203   2.966
+noise_transistors_uv       uV           noise at OUT from 1 kHz to 100 MHz, transistors         219.5   207.1    258.1   236     188.7
+noise_model_uv             uV           noise at OUT from 1 kHz to 100 MHz, model               232.1   221.2    274     247.6   199.3
+fit_error_pct              %            worst error of the port fits below 100 MHz              2.786   6.894    3.181   3.472   2.415
+=========================  ===========  ======================================================  ======  =======  ======  ======  =======
 
 From ``build/model-corners/model.txt``, the output of ``make model-corners``.
 
@@ -608,12 +694,12 @@ Every row not yet met and every part not yet built stands in the pending list, w
 
 .. begin generated: pending
 
-=================================  ==================================================================================================================================================================================================================================================================================
+=================================  =================================================================================================================================================================================================================================================================================================================================================================================================================================================
 Item                               Best figure and reason
-=================================  ==================================================================================================================================================================================================================================================================================
-ccsense:spec:transfer_mismatch     8.2% at 3 sigma at tt (50 samples, extracted core; 7.3 to 9.6% over the corners in make mismatch) against 2%, out of reach after three recorded attempts; MP3/MP6 mismatch at the gm/I that the D2 pole needs, and 2% would take about 1000 um2 a PMOS with the D2 pole near 3 MHz
-ccsense:spec:transfer_mismatch_50  3.76% at 3 sigma at tt (50 samples, extracted core; 3.2 to 4.9% over the corners in make mismatch) against 2%, out of reach after three recorded attempts; 1.6% needs PMOS units of L 3.2 um, which cut the bandwidth to 8.9 MHz at ss_hot
-=================================  ==================================================================================================================================================================================================================================================================================
+=================================  =================================================================================================================================================================================================================================================================================================================================================================================================================================================
+ccsense:spec:transfer_mismatch     8.2% at 3 sigma at tt (50 samples, extracted core; 7.3 to 9.6% over the corners in make mismatch) against 2%, out of reach after three recorded attempts; MP3/MP6 mismatch at the gm/I that the D2 pole needs, and 2% would take about 1000 um2 a PMOS with the D2 pole near 3 MHz; the bank is pfet_01v8_lvt (13.9 mV um) rather than pfet_01v8 (5.9 mV um) because pfet_01v8 would put D2 at 0.32 V at 60 uA and ss_cold, under the 0.55 V of X
+ccsense:spec:transfer_mismatch_50  3.76% at 3 sigma at tt (50 samples, extracted core; 3.2 to 4.9% over the corners in make mismatch) against 2%, out of reach after three recorded attempts; 1.6% needs PMOS units of L 3.2 um, which cut the bandwidth to 8.9 MHz at ss_hot; pfet_01v8 (5.9 mV um against 13.9 for pfet_01v8_lvt) would put D2 under X at ss_cold
+=================================  =================================================================================================================================================================================================================================================================================================================================================================================================================================================
 
 .. end generated: pending
 
@@ -626,19 +712,19 @@ Each figure above names its runs, which were made from the project root as follo
 
 The schematic runs (schematic of ccsense_bias, ccsense_buffer, ccsense_core)::
 
-   signoff sim signoff/ccsense.toml function transfer bandwidth wakeup wakeup_rearm recovery overrange stability startup powerdown active xres supply noref --corner tt --schematic -j 2 --out build/datasheet/schematic/tt
-   signoff sim signoff/ccsense.toml function transfer bandwidth wakeup wakeup_rearm recovery overrange stability startup powerdown active xres supply noref --corner ss_cold --schematic -j 2 --out build/datasheet/schematic/ss_cold
-   signoff sim signoff/ccsense.toml function transfer bandwidth wakeup wakeup_rearm recovery overrange stability startup powerdown active xres supply noref --corner ss_hot --schematic -j 2 --out build/datasheet/schematic/ss_hot
-   signoff sim signoff/ccsense.toml function transfer bandwidth wakeup wakeup_rearm recovery overrange stability startup powerdown active xres supply noref --corner ff_hot --schematic -j 2 --out build/datasheet/schematic/ff_hot
-   signoff sim signoff/ccsense.toml function transfer bandwidth wakeup wakeup_rearm recovery overrange stability startup powerdown active xres supply noref --corner ff_cold --schematic -j 2 --out build/datasheet/schematic/ff_cold
+   signoff sim signoff/ccsense.toml function transfer bandwidth wakeup wakeup_rearm from_zero enable_z recovery overrange stability startup powerdown active xres supply noref --corner tt --schematic -j 2 --out build/datasheet/schematic/tt
+   signoff sim signoff/ccsense.toml function transfer bandwidth wakeup wakeup_rearm from_zero enable_z recovery overrange stability startup powerdown active xres supply noref --corner ss_cold --schematic -j 2 --out build/datasheet/schematic/ss_cold
+   signoff sim signoff/ccsense.toml function transfer bandwidth wakeup wakeup_rearm from_zero enable_z recovery overrange stability startup powerdown active xres supply noref --corner ss_hot --schematic -j 2 --out build/datasheet/schematic/ss_hot
+   signoff sim signoff/ccsense.toml function transfer bandwidth wakeup wakeup_rearm from_zero enable_z recovery overrange stability startup powerdown active xres supply noref --corner ff_hot --schematic -j 2 --out build/datasheet/schematic/ff_hot
+   signoff sim signoff/ccsense.toml function transfer bandwidth wakeup wakeup_rearm from_zero enable_z recovery overrange stability startup powerdown active xres supply noref --corner ff_cold --schematic -j 2 --out build/datasheet/schematic/ff_cold
 
 The extracted runs (schematic of ccsense_bias, ccsense_buffer; extracted layout of ccsense_core)::
 
-   signoff sim signoff/ccsense.toml function transfer bandwidth wakeup wakeup_rearm recovery overrange stability startup powerdown active xres supply noref --corner tt -j 2 --out build/datasheet/extracted/tt
-   signoff sim signoff/ccsense.toml function transfer bandwidth wakeup wakeup_rearm recovery overrange stability startup powerdown active xres supply noref --corner ss_cold -j 2 --out build/datasheet/extracted/ss_cold
-   signoff sim signoff/ccsense.toml function transfer bandwidth wakeup wakeup_rearm recovery overrange stability startup powerdown active xres supply noref --corner ss_hot -j 2 --out build/datasheet/extracted/ss_hot
-   signoff sim signoff/ccsense.toml function transfer bandwidth wakeup wakeup_rearm recovery overrange stability startup powerdown active xres supply noref --corner ff_hot -j 2 --out build/datasheet/extracted/ff_hot
-   signoff sim signoff/ccsense.toml function transfer bandwidth wakeup wakeup_rearm recovery overrange stability startup powerdown active xres supply noref --corner ff_cold -j 2 --out build/datasheet/extracted/ff_cold
+   signoff sim signoff/ccsense.toml function transfer bandwidth wakeup wakeup_rearm from_zero enable_z recovery overrange stability startup powerdown active xres supply noref --corner tt -j 2 --out build/datasheet/extracted/tt
+   signoff sim signoff/ccsense.toml function transfer bandwidth wakeup wakeup_rearm from_zero enable_z recovery overrange stability startup powerdown active xres supply noref --corner ss_cold -j 2 --out build/datasheet/extracted/ss_cold
+   signoff sim signoff/ccsense.toml function transfer bandwidth wakeup wakeup_rearm from_zero enable_z recovery overrange stability startup powerdown active xres supply noref --corner ss_hot -j 2 --out build/datasheet/extracted/ss_hot
+   signoff sim signoff/ccsense.toml function transfer bandwidth wakeup wakeup_rearm from_zero enable_z recovery overrange stability startup powerdown active xres supply noref --corner ff_hot -j 2 --out build/datasheet/extracted/ff_hot
+   signoff sim signoff/ccsense.toml function transfer bandwidth wakeup wakeup_rearm from_zero enable_z recovery overrange stability startup powerdown active xres supply noref --corner ff_cold -j 2 --out build/datasheet/extracted/ff_cold
 
 The bandwidth sweep (schematic of ccsense_bias, ccsense_buffer; extracted layout of ccsense_core)::
 

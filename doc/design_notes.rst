@@ -157,6 +157,93 @@ Wake-up shape at ss_cold
    need a stronger replica sink at enable, which moves the cascode bias, or
    VCP held low in power-down, which opens a path from VDD through MP10 and
    MP11. The same lag of VCP costs about 40 ns of the recovery time above.
+   VCP is now tied to Q while the one-shot runs (see *VCP waiting on its
+   floor* under Light-load start), which releases it within about 10 ns.
+
+Light-load start
+----------------
+
+The figures below come from ``signoff sim`` runs of the wakeup, from_zero,
+enable_z and noref testbenches at every corner, on the schematic while a
+change was tried and on the extracted core once it was kept.
+
+VCP waiting on its floor
+   With 0.05 V on Y the wake-up took 200 to 805 ns (extracted, ss_cold
+   worst). After the one-shot ended, iZ fell back to zero for about 650 ns
+   while VCP fell from VDD on the replica's 0.2 to 0.4 uA floor, because the
+   replica's current is a copy of iX, which is a few uA at that input. The
+   cascodes held MP4 and MP6 off meanwhile, so nothing returned current into
+   G. MN35 now ties VCP to Q while the one-shot runs. VCP then falls within
+   about 10 ns to where the replica diodes and the sink diodes meet, and Q is
+   charged when the replica takes over. The wake-up at 0.05 V is now 107 to
+   175 ns on the extracted core.
+
+Sink on VCP instead of the tie
+   A one-shot sink of 20 uA (eight NB units) on VCP brought VCP to 0.15 V at
+   ss_cold within the pulse, but Q was still uncharged when the pulse ended,
+   and VCP climbed back to 0.62 V on the floor before the replica caught up.
+   The wake-up at 0.05 V was 163 ns on the schematic at ss_cold against 133 ns
+   with the tie, so the tie was kept.
+
+Z below ground at every enable
+   Z fell to -0.5 to -0.75 V 30 to 42 ns after every EN edge (extracted),
+   and MP6C saw up to 2.45 V. PB falls from VDD on the 10 uA copy alone
+   and takes about 60 ns, so the buffer's detector read IREF as missing and
+   the lift drove OUT and LEVEL to VDD. When the detector released, the
+   follower pulled LEVEL down by about 1.3 V within a few ns, and its gate
+   capacitance pulled Z below ground. The one-shot now sinks 20 uA more from
+   PB, which settles the detector within 20 ns, and the lift waits 30 to
+   70 ns after EN on a slow ramp of its own. Z stays above -23 mV.
+
+Lift held off by the one-shot
+   The lift was first gated by the one-shot's BUSY. With IREF open the
+   one-shot's timer never runs down, since its sink is an IREF copy, so the
+   lift never came and OUT ended 0.67 V below VDD at ss_cold in the noref
+   testbench. The lift now has its own delay, which needs no IREF.
+
+Detector precharged high
+   Holding DETECT at VDD in power-down, so that the lift could not act at
+   enable, made the noref_hold figure 319 ns at ff_hot. With IREF open the
+   NB bucket charges NB and the IREF node to about 0.5 V at enable, the PB
+   copy and the PB boost pull PB partly down, and the weak sink then takes
+   hundreds of nanoseconds to discharge DETECT. Not kept.
+
+Fast tie and ENI edge
+   With MN35 at W = 1 um, L = 0.15 um, VCP swung by 1.2 V within 2 ns and
+   MP6C's gate-drain capacitance pulled Z to -60 mV. ENI's fast edge had
+   already lifted VCP to 1.975 V with VDD at 1.9 V, through the power-down
+   pull-ups, so MP6C saw 1.94 V at ff_hot against the 1.95 V to which the
+   kit holds its models. MN35 is now L = 1 um and ENI's pull-up W = 1 um, so
+   ENI rises over a few nanoseconds while the pull-ups still conduct. Z dips
+   by at most 23 mV and MP6C sees at most 1.92 V (extracted).
+
+Wake-up against the kick
+   After the one-shot at 0.05 V, iZ settles on the light-load pole of the
+   mirror, with a time constant of 30 to 40 ns at ss_hot, from wherever the
+   one-shot left it. A weaker or shorter kick ends closer to the final
+   current at the hot corners (90 to 140 ns at ss_hot), but leaves D2 high
+   at ss_cold, where MP3 must fall by 0.65 V, and MP4 stays off after the
+   pulse (179 to 204 ns). The 40 uA, 40 ns one-shot is kept.
+
+Step from a rest at 0 V
+   With Y resting at 0 V the proportional kick held the core near 1 uA, and a
+   step to 0.05 V took 250 ns at ss_hot and 207 ns at ff_hot (extracted).
+   G must rise by about 0.13 V and D2 fall by 0.1 V on the idle current, and
+   the positive loop's gain is near 0.8 at 1 uA. A kick gain of 8 brought
+   ss_hot to 194 ns on the schematic but peaked by 2.5 dB at vy 0.01 V. A
+   floor three times the old one gave 123 ns but raised the offset at vy
+   0.05 V from 3.5 to 6.0 mV at ss_hot, since the kick no longer faded below
+   the bottom of the range. The floor MN17 is now doubled and MP19 doubled:
+   the core idles near 1.5 uA, the step settles in 77 to 160 ns, the offset
+   at vy 0.05 V is unchanged to three digits at every corner, and nothing
+   peaks. The recovery from -0.3 V also became faster (78 to 111 ns against
+   120 to 159 ns).
+
+Costs of the start
+   The wake-up at 0.3 V moved from 57 to 98 ns to 71 to 80 ns (extracted),
+   faster at ss_cold and ss_hot and slower at ff_hot and ff_cold, where VCP
+   now starts from the tie level. The lift's delay moves noref_hold from 27
+   to 40 ns to 59 to 107 ns against 200 ns.
 
 Layout
 ------
@@ -242,6 +329,12 @@ With the bandwidth row binding, the untrimmed Z mirror cannot reach 2% at
 3 sigma at 5 uA, and reaches it at 50 uA only by losing the bandwidth. Both
 rows stay unmet with the attempt 2 units. A trimmed mirror belongs with the
 programmable gain of the later ECCII work.
+
+The bank is pfet_01v8_lvt for headroom: as a diode of four units at 60 uA
+and ss_cold, pfet_01v8 needs 1.38 V of source-gate voltage and would put D2
+at 0.32 V, under the 0.55 V of X, where pfet_01v8_lvt needs 0.93 V. The
+kit's threshold mismatch slope is 13.9 mV um for pfet_01v8_lvt at these
+sizes against 5.9 for pfet_01v8, which sets most of the spread.
 
 Buffer
 ------

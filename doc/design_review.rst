@@ -395,3 +395,77 @@ saturation of the PB copy and the sources at ss_cold, and the return
 switch's cost at ff_hot (0.04% of gain). The ``noref`` bench's supply
 current swings by about 4 uA at its 2 ns steps of Y, so its idd figures are
 not reliable at the 1 uA level.
+
+Review of the drawn core and the model
+--------------------------------------
+
+The landed macro (core drawn and extracted, model, datasheet) was run at the
+five corners and the four crossings, and its wake-up and pulsed-input
+waveforms were read node by node. Every locked row held. The cases below
+failed a designer's expectation. H1 replaces R-D5, and H2 replaces R-D4,
+whose -0.2 V was measured before the lift of OUT was strengthened. Figures
+after the fix are from ``signoff sim`` runs of the named testbenches at every
+corner on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - H1
+     - serious
+     - Wake-up at 0.05 V on Y settled 200 to 805 ns after EN (ss_cold
+       worst) and at 0.1 V 115 to 390 ns. iZ fell back to zero when the
+       one-shot ended while VCP fell on the replica's floor, and the
+       cascodes held MP4 off. A step of Y to 0.05 V after a rest of 1 us at
+       0 V left Z 3.5% low after 200 ns (ss_hot).
+     - MN35 ties VCP to the replica sink's gate Q while the one-shot runs.
+       The kick's floor (MN17) and output (MP19) are doubled, so the core
+       idles near 1.5 uA while Y rests at 0 V. Wake-up at 0.05 V is 107 to
+       175 ns and at 0.1 V 70 to 101 ns. The step from 0 V settles in 77 to
+       160 ns (0.05 V) and 37 to 56 ns (0.3 V).
+     - ``wakeup_low`` and ``from_zero`` rows, every corner. The
+       ``recovery`` testbench prints the return from -0.3 V to 0.05 V
+       (``settle_low_ns``, 221 to 351 ns).
+   * - H2
+     - moderate
+     - At every enable Z fell to -0.48 to -0.73 V 31 to 42 ns after the EN
+       edge, and MP6C saw up to 2.44 V. The detector read IREF as missing
+       while PB settled, the lift took OUT to VDD, and its release pulled Z
+       down through the follower's gate capacitance.
+     - The one-shot sinks 20 uA more from PB, and the lift waits 30 to
+       70 ns after EN on a ramp of its own. MN35 at L = 1 um and a slower
+       ENI edge keep VCP below VDD plus 25 mV at enable. Z stays above
+       -23 mV and MP6C sees at most 1.92 V.
+     - ``enable_z`` and ``enable_z_device`` rows, every corner.
+   * - H3
+     - moderate
+     - The out-of-reach record of the transfer under mismatch varied only
+       the area and length of pfet_01v8_lvt units, and did not say why lvt
+       is needed, though the kit's mismatch slope is 13.9 mV um for
+       pfet_01v8_lvt against 5.9 for pfet_01v8.
+     - The record now states the headroom reason. As a diode of four
+       units at 60 uA and ss_cold, pfet_01v8 needs 1.38 V of source-gate
+       voltage and puts D2 at 0.32 V, under the 0.55 V of X, where
+       pfet_01v8_lvt needs 0.93 V.
+     - The attempt records in doc/attempts and the pending reason.
+   * - H4
+     - minor
+     - The README's schematic offset and transfer_mismatch figures came
+       from the previous bias and buffer.
+     - Rerun on this revision, naming the run.
+     - ``make mismatch SWEEP_OPTIONS=--schematic`` and ``make mismatch``.
+   * - H5
+     - moderate
+     - On a fresh clone ``make tt`` stopped at the model testbench (no
+       scipy), because only .ci/run installed the Python requirements, and
+       ``make datasheet`` stopped for want of the model's output.
+     - The Makefile builds build/venv from requirements.txt when it is
+       missing or older, puts it first on PATH for signoff's scripts, and
+       ``make datasheet`` runs the model at every corner when its output is
+       missing.
+     - ``make tt`` on a fresh clone with an empty HOME.

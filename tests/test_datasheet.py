@@ -268,3 +268,55 @@ def test_worst_picks_in_both_orders(order):
 
 def test_plain_text_escapes_markup():
     assert datasheet.plain("worst |iZ/iX - 1| at 2*Rz") == "worst \\|iZ/iX - 1\\| at 2\\*Rz"
+
+
+# start from a light load
+
+@pytest.mark.parametrize("corners", [["tt", "ss_cold"], ["ss_cold", "tt"]])
+def test_start_figures_by_corner(corners):
+    values = datasheet.start_figures(case("datasheet_start.txt"), corners)
+    assert len(values) == len(datasheet.START) * 2
+    assert values["wake-up from the EN edge, vy 0.05 V (ns)", "tt"] == 132.89
+    assert values["wake-up from the EN edge, vy 0.1 V (ns)", "ss_cold"] == 120.6
+    assert values["step from 1 us at 0 V to 0.3 V (ns)", "tt"] == 38.75
+    assert values["iZ below final 50 ns after the step to 0.05 V (%)", "ss_cold"] == 41.2
+    assert values["return from -0.3 V to 0.05 V (ns)", "tt"] == 269.25
+
+
+def test_start_lowest_z_over_levels_in_both_orders():
+    values = datasheet.start_figures(case("datasheet_start.txt"), ["tt", "ss_cold"])
+    label = "lowest Z during enable, vy 0.05 and 0.3 V (V)"
+    assert values[label, "tt"] == -0.020811
+    assert values[label, "ss_cold"] == -0.05
+
+
+@pytest.mark.parametrize("levels", [[0.05, 0.3], [0.3, 0.05]])
+def test_start_worst_follows_the_line_in_both_orders(levels):
+    lines = [("slowest", "from_zero", levels, "settle_ns", None, max),
+             ("lowest", "enable_z", levels, "z_min_v", None, min)]
+    values = datasheet.start_figures(case("datasheet_start.txt"), ["tt", "ss_cold"], lines)
+    assert values["slowest", "tt"] == 98.75 and values["slowest", "ss_cold"] == 142.5
+    assert values["lowest", "tt"] == -0.020811 and values["lowest", "ss_cold"] == -0.05
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("from_zero ss_cold vy=0.3: settle_ns=55.25, iz_low_pct_50ns=2.75, rest_ns=1002\n", ""),
+     "0 lines"),
+    (lambda text: text + "enable_z tt vy=0.3: z_min_v=-0.02, z_device_max_v=1.8\n", "2 lines"),
+    (lambda text: text.replace("z_min_v=-0.05", "z_min_v=-0.O5"), "unparsed"),
+    (lambda text: text.replace(", settle_low_ns=181.5", ""), "printed no settle_low_ns"),
+    (lambda text: text.replace("wakeup tt vy=0.1:", "wakeup tt vy=0.15:"), "0 lines"),
+])
+def test_start_missing_repeated_or_garbled_fails(edit, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.start_figures(edit(case("datasheet_start.txt")), ["tt", "ss_cold"])
+
+
+def test_start_lines_name_their_rows():
+    specs = datasheet.row_specs()
+    for label, bench, levels, key, row, _ in datasheet.START:
+        assert bench in datasheet.BENCHES
+        if row is not None:
+            assert specs[row]["figure"] == f"{bench}.{key}"
+            judged = np.atleast_1d(specs[row].get("at", {}).get("vy"))
+            assert set(levels) <= set(judged)

@@ -17,3 +17,9 @@ kept.
 With the bandwidth row binding, the untrimmed Z mirror cannot reach 2% at 3
 sigma at 5 uA, and reaches it at 50 uA only by losing the bandwidth. A
 trimmed mirror belongs with the programmable gain of the later ECCII work.
+
+The bank is pfet_01v8_lvt for headroom: as a diode of four units at 60 uA
+and ss_cold, pfet_01v8 needs 1.38 V of source-gate voltage and would put D2
+at 0.32 V, under the 0.55 V of X, where pfet_01v8_lvt needs 0.93 V. The
+kit's threshold mismatch slope is 13.9 mV um for pfet_01v8_lvt at these
+sizes against 5.9 for pfet_01v8, which sets most of the spread.

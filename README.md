@@ -127,11 +127,11 @@ The core is one Magic script that places the kit's device generators in rows and
 | Block | Netlist | Layout | Ports |
 |---|---|---|---|
 | ccsense | spice/ccsense.spice | none | VDD VSS EN IREF Y OUT |
-| ccsense_core | spice/ccsense_core.spice | layout/ccsense_core.tcl | VDD VSS Y X Z NB ENI ENB KICK |
-| ccsense_bias | spice/ccsense_bias.spice | none | VDD VSS EN IREF NB PB ENI ENB KICK |
+| ccsense_core | spice/ccsense_core.spice | layout/ccsense_core.tcl | VDD VSS Y X Z NB ENI ENB KICK START |
+| ccsense_bias | spice/ccsense_bias.spice | none | VDD VSS EN IREF NB PB ENI ENB KICK START |
 | ccsense_buffer | spice/ccsense_buffer.spice | none | VDD VSS IN OUT PB ENB |
 
-The top level holds Rx, Rz and the wire-load estimates of its nets. Rx is two Rz units of res_high_po in series, so Rz/Rx holds over process and temperature. KICK is the core's follower gate node, into which the bias block's one-shot injects at least 20 uA for about 40 ns after each rising edge of EN. Inside the core a small proportional kick keeps the core alive at light load, and a slew aid drives KICK while it lags Y, as after Y returns from below ground.
+The top level holds Rx, Rz and the wire-load estimates of its nets. Rx is two Rz units of res_high_po in series, so Rz/Rx holds over process and temperature. KICK is the core's follower gate node, into which the bias block's one-shot injects at least 20 uA for about 40 ns after each rising edge of EN. START carries the same one-shot to the core, which ties the cascode bias VCP to the replica sink's gate while it is high, so the cascodes conduct at enable whatever the X current. Inside the core a small proportional kick keeps the core near 1.5 uA while Y rests at 0 V, and a slew aid drives KICK while it lags Y, as after Y returns from below ground.
 
 ## Use
 
