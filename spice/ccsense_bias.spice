@@ -32,11 +32,12 @@ XPBC4 PB_COPY IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.
 XPBSW PB ENI PB_COPY VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 10 mV drop
 XPBD PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pb unit, 10 uA, lvt so pb sits near 0.7 V at ss_cold
 * PB boost
-* The one-shot sinks 20 uA more from PB, which settles PB and the detector within 20 ns of EN.
-* Without it PB falls on the 10 uA copy alone for about 60 ns, the detector reads IREF as
-* missing, and the lift takes OUT to VDD at every enable.
-XPBBSW PB START PB_BOOST VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small drop at 20 uA
-XPBB PB_BOOST NB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight nb units, 20 uA
+* The one-shot sinks 5 uA more from PB, so the detector sees PB 21 to 27 ns after EN, inside
+* the lift's delay. A larger boost raises the buffer current and OUT during the pulse, and the
+* fall afterwards reaches Z through the follower. The switch sits on the VSS side, so no
+* node floats between two off devices while NB rises.
+XPBB PB NB PB_BOOST VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two nb units
+XPBBSW PB_BOOST START VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small drop at 5 uA
 XPBOFF PB ENI VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ only holds pb at VDD
 
 * one-shot timer

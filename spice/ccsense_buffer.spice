@@ -51,17 +51,33 @@ xsink0 DETECT VDD SINK1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145
 xsink1 SINK1 VDD SINK2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsink2 SINK2 VDD SINK3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsink3 SINK3 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* the return is wide because the cascode has little Vsd at ff_hot, and 20 mV here cost 0.5% of gain
-xreturn RETURN DETECT VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* the lift takes OUT past full scale within about 40 ns. A weaker one left OUT crossing the
-* valid range for up to 400 ns, read as a low current.
-* the lift waits 30 to 70 ns after EN, by when the detector has seen PB. Lifting at once took
+
+* lift delay
+* The lift waits 40 to 85 ns after EN, by when the detector has seen PB. Lifting at once took
 * OUT to VDD at every enable, and its release pulled Z to -0.7 V through the follower.
 xrampreset RAMP ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrampcharge RAMP ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, sets the delay with the cap
-xrampcap VSS RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 100 fF
+xrampcharge RAMP ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak and short, so its gate couples little onto ramp
+xrampcap VSS RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 400 fF
 xholdp HOLD RAMP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xholdn HOLD RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* return gate
+* GATE is held high in power-down and during the lift's delay, falls within about 10 ns when the detector
+* trips, and rises over about 30 ns when it releases. A fast release pulled LEVEL down by 1.5 V
+* within a few ns, and Z to -1 V through the follower, whenever IREF arrived after the delay.
+xdetinvp DETB DETECT VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ l=1 limits the current while detect sits mid-rail
+xdetinvn DETB DETECT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xgateslow GATE DETB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, sets the release with the cap
+xgatehold GATE RAMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xgaten1 GATE DETB GATE_STACK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slow enough that a detector still rising as the delay ends does not trip it
+xgaten2 GATE_STACK RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgatecap VSS GATE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 130 fF
+
+* return and lift
+* the return is wide because the cascode has little Vsd at ff_hot, and 20 mV here cost 0.5% of gain
+xreturn RETURN GATE VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* the lift takes OUT past full scale within about 40 ns. A weaker one left OUT crossing the
+* valid range for up to 400 ns, read as a low current.
 xlift0 LIFT HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlift1 OUT DETECT LIFT VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
