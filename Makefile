@@ -35,11 +35,14 @@ build: $(VENV_READY)
 	$(PYTHON) -m compileall -q ccsense
 
 # drawn core, Magic in batch from the kit's generators
-layout:
+# rebuilt only when its script changes, so a run that reads the GDS is never left without it
+layout: $(GDS)
+
+$(GDS): layout/ccsense_core.tcl
 	mkdir -p build/layout
-	rm -f $(GDS)
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ccsense_core.tcl </dev/null
-	test -s $(GDS)
+	test -s $@
 
 layout-png: layout
 	@$(PYTHON_EXE) -c "import klayout.lay" || { \

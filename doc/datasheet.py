@@ -55,18 +55,20 @@ BESIDE = [
     ("iZ overshoot after Y returns from -0.3 to 0.05 V (%)", "recovery", "vy=0.3", "overshoot_low_pct"),
     ("iZ below final 50 ns after Y steps from 0 to 0.05 V (%)", "from_zero", "vy=0.05", "iz_low_pct_50ns"),
     ("iZ below final 50 ns after Y steps from 0 to 0.3 V (%)", "from_zero", "vy=0.3", "iz_low_pct_50ns"),
-    ("time of the lowest Z after the EN edge, vy 0.05 V (ns)", "enable_z", "vy=0.05", "z_min_ns"),
-    ("largest source-drain voltage of MP6C, vy 0.05 V (V)", "enable_z", "vy=0.05", "mp6c_vsd_max_v"),
-    ("largest gate-drain voltage of MP6C, vy 0.05 V (V)", "enable_z", "vy=0.05", "mp6c_vgd_max_v"),
-    ("largest voltage across the buffer's follower, vy 0.3 V (V)", "enable_z", "vy=0.3", "follower_max_v"),
-    ("largest voltage across the follower's cascode, vy 0.3 V (V)", "enable_z", "vy=0.3", "cascode_max_v"),
+    ("time of the lowest Z after the EN edge, vy 0.05 V (ns)", "enable_z", "tiref=0.0 vy=0.05", "z_min_ns"),
+    ("lowest Z, IREF 10 ns after the EN edge, vy 0.05 V (V)", "enable_z", "tiref=1.1e-07 vy=0.05", "z_min_v"),
+    ("lowest Z, IREF 500 ns after the EN edge, vy 0.05 V (V)", "enable_z", "tiref=6e-07 vy=0.05", "z_min_v"),
+    ("largest source-drain voltage of MP6C, vy 0.05 V (V)", "enable_z", "tiref=0.0 vy=0.05", "mp6c_vsd_max_v"),
+    ("largest gate-drain voltage of MP6C, vy 0.05 V (V)", "enable_z", "tiref=0.0 vy=0.05", "mp6c_vgd_max_v"),
+    ("largest voltage across the buffer's follower, vy 0.3 V (V)", "enable_z", "tiref=0.0 vy=0.3", "follower_max_v"),
+    ("largest voltage across the follower's cascode, vy 0.3 V (V)", "enable_z", "tiref=0.0 vy=0.3", "cascode_max_v"),
     ("OUT/VDD at 1 MHz (dB)", "supply", "", "psrr_out_1mhz_db"),
     ("OUT/VDD at 10 MHz (dB)", "supply", "", "psrr_out_10mhz_db"),
     ("Z/VDD at 1 MHz (dB)", "supply", "", "psrr_z_1mhz_db"),
     ("Z/VDD at 10 MHz (dB)", "supply", "", "psrr_z_10mhz_db"),
 ]
 
-# label, bench, levels, figure, row that judges it, and the worst of the levels
+# label, bench, levels (vy, or a whole swept point), figure, row that judges it, and the worst of the levels
 START = [
     ("wake-up from the EN edge, vy 0.05 V (ns)", "wakeup", [0.05], "settle_ns", "wakeup_low", max),
     ("wake-up from the EN edge, vy 0.1 V (ns)", "wakeup", [0.1], "settle_ns", "wakeup_low", max),
@@ -76,7 +78,9 @@ START = [
     ("iZ below final 50 ns after the step to 0.05 V (%)", "from_zero", [0.05], "iz_low_pct_50ns", None, max),
     ("iZ below final 50 ns after the step to 0.3 V (%)", "from_zero", [0.3], "iz_low_pct_50ns", None, max),
     ("return from -0.3 V to 0.05 V (ns)", "recovery", [0.3], "settle_low_ns", None, max),
-    ("lowest Z during enable, vy 0.05 and 0.3 V (V)", "enable_z", [0.05, 0.3], "z_min_v", "enable_z", min),
+    ("lowest Z during enable, IREF present or late (V)", "enable_z",
+     [f"tiref={tiref} vy={vy:g}" for tiref in ("0.0", "1.1e-07", "6e-07") for vy in (0.05, 0.3)], "z_min_v", "enable_z",
+     min),
 ]
 
 MODEL_WORDS = {
@@ -295,10 +299,11 @@ def start_figures(stdout, corners, lines=START):
     for label, bench, levels, key, _, worst in lines:
         for corner in corners:
             found = []
-            for vy in levels:
-                figures = bench_figures(stdout, bench, corner, f"vy={vy:g}")
+            for level in levels:
+                at = level if isinstance(level, str) else f"vy={level:g}"
+                figures = bench_figures(stdout, bench, corner, at)
                 if key not in figures:
-                    raise DatasheetError(f"{bench} at {corner}, vy {vy:g} V printed no {key}")
+                    raise DatasheetError(f"{bench} at {corner}, {at} printed no {key}")
                 found.append(figures[key])
             values[label, corner] = worst(found)
     return values

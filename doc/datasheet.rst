@@ -519,12 +519,10 @@ Wake-up
 -------
 
 A one-shot on the rising edge of EN acts for about 40 ns. It injects at least 20 uA into the
-followers' gate node, which starts the core from its zero-current state, and sinks 20 uA more from
-PB, which settles PB and the reference detector early in the wake-up. It also ties the cascode bias
-VCP to the gate of the replica's sink, so VCP reaches its working level without waiting for iX,
-which is only a few uA at the bottom of the input range. The extra PB current raises the buffer's
-current and its source-gate drop too, so OUT can pass above full scale while the one-shot lasts and
-falls back when it ends, as the OUT panel of the plot shows.
+followers' gate node, which starts the core from its zero-current state, and sinks 5 uA more from
+PB, which settles PB and the reference detector within the lift's wait (`IREF absent`_). It also
+ties the cascode bias VCP to the gate of the replica's sink, so VCP reaches its working level
+without waiting for iX, which is only a few uA at the bottom of the input range.
 
 The wakeup row runs from the EN edge until iZ stays within 1% of its final value with 0.3 V on Y,
 wakeup_low repeats it at 0.05 and 0.1 V, and wakeup_rearm repeats it at 0.3 V after a 5 ns low
@@ -578,8 +576,11 @@ From the extracted runs (`Runs`_).
 IREF absent
 -----------
 
-Without IREF the core still starts and follows Y, but PB carries no current and the buffer has
-none. A detector in the buffer compares a half-unit copy of the PB current with a weak sink of
+Without IREF, PB carries no current and the buffer has none. The one-shot never ends either,
+since its timer runs on a copy of IREF, so VCP stays tied to the replica's sink. The core still
+follows Y over most of the range, but at ss_cold it stays near zero current at 0.05 V, and with Y
+at 0 V the supply draws 0.6 uA (ss_cold) to 68 uA (ff_hot) through the replica, in runs of the
+noref testbench on the extracted core. A detector in the buffer compares a half-unit copy of the PB current with a weak sink of
 long NMOS devices. With the reference missing it opens the return of the follower's bootstrap
 and lifts OUT to VDD through a PMOS pair, one device on the detector and the other on a delayed
 copy of the enable. A reading above every valid one ends each on-time at the comparator, which is
@@ -589,10 +590,13 @@ current and leave the switch on.
 The noref testbench runs the macro with IREF open and EN high through a staircase on Y. Its rows
 hold OUT within 10 mV of VDD on every plateau (noref) and require it there within 200 ns of the EN
 edge (noref_hold). Both are met at every corner (`Electrical characteristics`_). The detector
-loads only PB, never IREF. The lift of OUT waits 30 to 70 ns after the EN edge on a ramp of its
+loads only PB, never IREF. The lift of OUT waits 40 to 85 ns after the EN edge on a ramp of its
 own, by when the one-shot has settled PB and the detector, so it does not act at a normal enable.
-With IREF open, OUT reaches VDD once that wait has passed, which sets the noref_hold figures. OUT
-is valid only once the wake-up time has passed.
+With IREF open, OUT reaches VDD once that wait has passed, which sets the noref_hold figures. When
+IREF arrives after the wait, the follower's return closes over about 30 ns rather than at once,
+so OUT falls back without pulling Z far below ground. The enable_z rows hold Z above -0.3 V with
+IREF arriving 10 or 500 ns after the EN edge. OUT is valid only once the wake-up time has
+passed.
 
 The detector is meant for a reference that is missing at enable. It trips only when the PB
 current falls below 7 to 25% of nominal, between 0.68 uA (ss_hot) and 2.52 uA (ff_cold) of IREF,

@@ -191,9 +191,9 @@ Z below ground at every enable
    and takes about 60 ns, so the buffer's detector read IREF as missing and
    the lift drove OUT and LEVEL to VDD. When the detector released, the
    follower pulled LEVEL down by about 1.3 V within a few ns, and its gate
-   capacitance pulled Z below ground. The one-shot now sinks 20 uA more from
-   PB, which settles the detector within 20 ns, and the lift waits 30 to
-   70 ns after EN on a slow ramp of its own. Z stays above -23 mV.
+   capacitance pulled Z below ground. The one-shot now sinks 5 uA more from
+   PB, so the detector sees PB 21 to 27 ns after EN, and the lift waits 40
+   to 85 ns after EN on a slow ramp of its own. Z stays above -18 mV.
 
 Lift held off by the one-shot
    The lift was first gated by the one-shot's BUSY. With IREF open the
@@ -239,11 +239,58 @@ Step from a rest at 0 V
    peaks. The recovery from -0.3 V also became faster (78 to 111 ns against
    120 to 159 ns).
 
-Costs of the start
-   The wake-up at 0.3 V moved from 57 to 98 ns to 71 to 80 ns (extracted),
-   faster at ss_cold and ss_hot and slower at ff_hot and ff_cold, where VCP
-   now starts from the tie level. The lift's delay moves noref_hold from 27
-   to 40 ns to 59 to 107 ns against 200 ns.
+PB boost against the wake-up at 0.3 V
+   A boost of 20 uA tripled the buffer current during the one-shot, so OUT
+   rose above full scale and fell back when the pulse ended, and that fall
+   reached iZ through the follower's gate capacitance. The wake-up at 0.3 V
+   was 71 to 80 ns. A boost of 5 uA still settles the detector within the
+   lift's delay and gives 51 to 70 ns (extracted), against 57 to 98 ns before
+   the light-load changes.
+
+Late IREF
+   With IREF arriving 10 ns to 500 ns after EN, the detector released only
+   after the lift's delay, and the return, gated straight by DETECT, closed
+   within a few ns. LEVEL fell by about 1.5 V and Z reached -0.55 to -1.0 V
+   (schematic). Fading the lift instead did not help, since the follower
+   discharges LEVEL through the damping resistor whatever holds OUT. The
+   return's gate now rises over about 30 ns on a weak device and a 130 fF
+   capacitor, and is held high in power-down and during the lift's delay.
+   Its pull-down is slowed too, because at ff_hot a detector still rising
+   as the delay ended tripped the return for a moment and Z reached
+   -0.26 V. With IREF 10 or 500 ns late, Z now stays above -0.16 V
+   (extracted, ff_cold worst), and noref_hold is 68 to 141 ns.
+
+Floating boost node
+   The boost's switch sat between PB and its NB-gated sink, so the node
+   between them floated while NB rose at enable and reached 4.5 V at ff_hot
+   for about a nanosecond (schematic, the kit's charge model). The switch is
+   now on the VSS side.
+
+Ramp undershoot
+   The ramp's charging device (W = 0.42 um, L = 8 um) coupled ENB's fall onto
+   RAMP, which went to -0.21 V and put 2.11 V across it. It is now L = 3 um
+   with a 400 fF capacitor, and RAMP stays above -20 mV.
+
+One-shot without IREF
+   The one-shot's timer runs on an IREF copy, so with IREF open it never ends,
+   VCP stays tied to Q, and the supply draws up to 68 uA at ff_hot with Y at
+   0 V. A floor of four long devices in series beside the timer sink, their
+   gates switched by ENI, left their inner nodes floating, and the kit's
+   charge model drove them to 20 V. With static gates and a switch on top
+   the floor carried about 3 uA, cut the one-shot to 16 to 25 ns, and the
+   wake-up at 0.05 V reached 232 ns at ss_cold. Not kept. The datasheet
+   states the outcome.
+
+Kicks above VDD at enable
+   ENI's edge and NB's rise through the bucket push VCP and K above VDD for a
+   few nanoseconds, through the channel charge of the power-down pull-ups and
+   of the floor devices on NB. VCP reaches about 1.93 V at the ff corners,
+   so MP6C sees at most 1.93 V (extracted). A wider VCP pull-up raised the
+   kick, and MN17 at W = 0.5 um, L = 8 um lightened NB, which then overshot
+   and lifted VCP by 15 mV more. Neither was kept. K reaches 2.18 to 2.21 V
+   at ff_hot and ff_cold on the schematic, against 2.16 to 2.19 V before the
+   light-load changes, so MP31 sees up to 2.3 V between gate and drain for
+   11 to 17 ns at each enable. No row holds K.
 
 Layout
 ------

@@ -469,3 +469,85 @@ corner on the extracted core.
        ``make datasheet`` runs the model at every corner when its output is
        missing.
      - ``make tt`` on a fresh clone with an empty HOME.
+
+Review of the light-load start
+------------------------------
+
+The change for H1 and H2 (the tie of VCP during the one-shot, the PB boost,
+the lift's delay, the slower ENI edge and the doubled kick) was reviewed from
+the requirements and a description of the change alone, with runs of the
+sign-off testbenches and reduced decks at every corner (IREF ramped late, EN
+pulses, a scan of every device's terminal voltages through enable, disable
+and re-enable). The figures after the fix are from ``signoff sim`` runs on
+the extracted core unless marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - moderate
+     - IREF arriving after EN pulled Z far below ground: -0.31 to -0.75 V
+       at ff_cold with IREF 1.5 to 9.5 ns late, and -0.55 to -1.01 V with
+       IREF 500 ns late, about 40 ns after IREF, with 1.953 V across MP6C.
+       The detector released after the lift's delay, and the return closed
+       within a few ns.
+     - The return's gate is held high in power-down and during the lift's
+       delay, rises over about 30 ns when the detector releases, and falls
+       slowly enough that a detector still rising as the delay ends does not
+       trip it. The PB boost is 5 uA. Z stays above -0.16 V with IREF 10 or
+       500 ns late (ff_cold worst).
+     - ``enable_z`` and ``enable_z_device`` rows, now run with IREF at the
+       start and 10 and 500 ns after the EN edge, every corner.
+   * - W2
+     - moderate
+     - The node between the PB boost's switch and its NB-gated sink floated
+       and reached 4.49 V at ff_hot at enable, and -0.45 V at disable
+       (schematic, the kit's charge model).
+     - The switch is on the VSS side of the sink.
+     - Device scan of the reduced deck, ff_hot and ff_cold (schematic).
+   * - W3
+     - minor
+     - K rises to 2.18 to 2.21 V at ff_hot and ff_cold at every enable
+       (2.16 to 2.19 V before the change), so MP31 sees up to 2.30 V
+       between gate and drain for 11 to 17 ns.
+     - Recorded. Smaller devices on NB and K moved the charge onto VCP
+       instead (*Design notes*, Kicks above VDD at enable).
+     - Device scan of the reduced deck (schematic). No row.
+   * - W4
+     - minor
+     - RAMP fell to -0.21 V at ff_hot and ff_cold at every enable, putting
+       2.11 V across the ramp's charging device.
+     - The charging device is L = 3 um with a 400 fF capacitor. RAMP stays
+       above -20 mV (schematic).
+     - Device scan of the reduced deck (schematic).
+   * - W5
+     - minor
+     - At the falling EN edge at ff_cold, Z dips to -0.1 V while S6 is
+       pulled to VDD, and MP6C sees 1.953 V (1.963 V before the change).
+       The enable_z testbench records no disable edge.
+     - Recorded. The rows' text now says that they cover the enable edge.
+     - Reduced deck with EN pulsed low. No row.
+   * - W6
+     - minor
+     - With IREF absent the one-shot never ends, since its timer runs on an
+       IREF copy, so VCP stays tied to Q. With Y at 0 V the supply draws
+       0.6 uA (ss_cold) to 68 uA (ff_hot), and at ss_cold the core stays
+       near zero current at 0.05 V. OUT is still held at VDD.
+     - Recorded in the datasheet (IREF absent). A floor for the timer that
+       needs no IREF cut the one-shot too short (*Design notes*, One-shot
+       without IREF).
+     - ``noref`` testbench figures.
+
+The reviewer also checked, and found to hold: wake-up at 0.05 V under 20
+mismatch samples at ss_hot (162 to 183 ns) and ff_hot (153 to 167 ns), the
+step from 0 V under 20 samples at ff_hot (149 to 176 ns), Z under 20 samples
+at ff_cold and ss_hot (above -17 mV), EN low pulses of 1 to 200 ns (settled
+within 176 ns), the offset at 0.05 V (nominal unchanged at every corner),
+the kick loop at vy 0, 0.003 and 0.01 V, aid_off, power-down and the earlier
+rows. These runs were made before the fix for W1, W2 and W4.

@@ -75,7 +75,9 @@ xgatecap VSS GATE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.
 
 * return and lift
 * the return is wide because the cascode has little Vsd at ff_hot, and 20 mV here cost 0.5% of gain
-xreturn RETURN GATE VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* L = 0.18 um because at 0.15 um, with its gate at VDD, the kit's flicker noise model gives NaN
+* at ff_cold in .noise
+xreturn RETURN GATE VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.18 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * the lift takes OUT past full scale within about 40 ns. A weaker one left OUT crossing the
 * valid range for up to 400 ns, read as a low current.
 xlift0 LIFT HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

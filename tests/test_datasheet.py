@@ -285,15 +285,17 @@ def test_start_figures_by_corner(corners):
 
 def test_start_lowest_z_over_levels_in_both_orders():
     values = datasheet.start_figures(case("datasheet_start.txt"), ["tt", "ss_cold"])
-    label = "lowest Z during enable, vy 0.05 and 0.3 V (V)"
+    label = "lowest Z during enable, IREF present or late (V)"
     assert values[label, "tt"] == -0.020811
     assert values[label, "ss_cold"] == -0.05
 
 
-@pytest.mark.parametrize("levels", [[0.05, 0.3], [0.3, 0.05]])
-def test_start_worst_follows_the_line_in_both_orders(levels):
+@pytest.mark.parametrize("order", [1, -1])
+def test_start_worst_follows_the_line_in_both_orders(order):
+    levels = [0.05, 0.3][::order]
+    points = ["tiref=0.0 vy=0.3", "tiref=6e-07 vy=0.05"][::order]
     lines = [("slowest", "from_zero", levels, "settle_ns", None, max),
-             ("lowest", "enable_z", levels, "z_min_v", None, min)]
+             ("lowest", "enable_z", points, "z_min_v", None, min)]
     values = datasheet.start_figures(case("datasheet_start.txt"), ["tt", "ss_cold"], lines)
     assert values["slowest", "tt"] == 98.75 and values["slowest", "ss_cold"] == 142.5
     assert values["lowest", "tt"] == -0.020811 and values["lowest", "ss_cold"] == -0.05
@@ -302,7 +304,7 @@ def test_start_worst_follows_the_line_in_both_orders(levels):
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("from_zero ss_cold vy=0.3: settle_ns=55.25, iz_low_pct_50ns=2.75, rest_ns=1002\n", ""),
      "0 lines"),
-    (lambda text: text + "enable_z tt vy=0.3: z_min_v=-0.02, z_device_max_v=1.8\n", "2 lines"),
+    (lambda text: text + "enable_z tt tiref=0.0 vy=0.3: z_min_v=-0.02, z_device_max_v=1.8\n", "2 lines"),
     (lambda text: text.replace("z_min_v=-0.05", "z_min_v=-0.O5"), "unparsed"),
     (lambda text: text.replace(", settle_low_ns=181.5", ""), "printed no settle_low_ns"),
     (lambda text: text.replace("wakeup tt vy=0.1:", "wakeup tt vy=0.15:"), "0 lines"),
@@ -318,5 +320,8 @@ def test_start_lines_name_their_rows():
         assert bench in datasheet.BENCHES
         if row is not None:
             assert specs[row]["figure"] == f"{bench}.{key}"
-            judged = np.atleast_1d(specs[row].get("at", {}).get("vy"))
-            assert set(levels) <= set(judged)
+            swept = specs[row].get("at", {})
+            for level in levels:
+                point = dict(part.split("=") for part in level.split()) if isinstance(level, str) else {"vy": level}
+                for name, value in point.items():
+                    assert float(value) in set(np.atleast_1d(swept.get(name)).astype(float))
