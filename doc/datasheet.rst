@@ -115,9 +115,9 @@ its limit names a corner, and a stretch row gates nothing.
 
 .. begin generated: rows
 
-====================  ===========================  =================================================================================================================================================================================================================================
+====================  ===========================  ================================================================================================================================================================================================================================================================================================
 Row                   Limit                        Definition
-====================  ===========================  =================================================================================================================================================================================================================================
+====================  ===========================  ================================================================================================================================================================================================================================================================================================
 function              at most 0                    checks missed by the whole macro in a transient from enable through a staircase on Y
 function_tt           at most 0 at tt              checks missed by the whole macro in a transient from enable through a staircase on Y
 transfer              at most 2 %                  Z/X current transfer, worst \|iZ/iX - 1\| for X currents of 5 to 50 uA
@@ -130,8 +130,8 @@ wakeup                at most 200 ns               from the enable edge until th
 wakeup_rearm          at most 200 ns               from the enable edge that ends a 5 ns low pulse until the Z current stays within 1% of its final value, vy 0.3 V
 wakeup_low            at most 200 ns               from the enable edge at the bottom of the Y range until the Z current stays within 1% of its final value, vy 0.05, 0.1 V
 from_zero             at most 200 ns               from the step of the Y source that ends a rest of 1 us at 0 V after enable, until the Z current stays within 1% of its final value, vy 0.05, 0.3 V
-enable_z              at least -0.3 V              lowest voltage of Z, the core's output node, from the enable edge to 400 ns after it, vy 0.05, 0.3 V
-enable_z_device       at most 1.95 V               largest voltage between two terminals of any 1.8 V device on Z (MP6C, the buffer's follower and bootstrap cascode) through power-down and enable, within the 1.95 V to which the kit holds its 1.8 V models valid, vy 0.05, 0.3 V
+enable_z              at least -0.3 V              lowest voltage of Z, the core's output node, from the enable edge to 1 us after it, with IREF present or arriving 10 or 500 ns after the edge, vy 0.05, 0.3 V
+enable_z_device       at most 1.95 V               largest voltage between two terminals of any 1.8 V device on Z (MP6C, the buffer's follower and bootstrap cascode) from power-down through the enable edge, with IREF present or arriving 10 or 500 ns after it, within the 1.95 V to which the kit holds its 1.8 V models valid, vy 0.05, 0.3 V
 recovery              at most 200 ns               from the edge that returns Y to 0.3 V after 1 us at -0.3 V until the Z current stays within 1% of its final value, vy 0.3 V
 overrange             at most 200 ns               from the edge that returns the Y source to 0.3 V after 1 us at VDD until the Z current stays within 1% of its final value
 stability             at most 1 dB                 peaking of the responses from the Y source to X and to the buffer output, the start-up kick loop included at 0.01 V, vy 0.01, 0.05, 0.5 V
@@ -145,7 +145,7 @@ noref                 at least -10, at most 10 mV  VDD - OUT at the end of each 
 noref_hold            at most 200 ns               from the enable edge with IREF open until OUT stays within 50 mV below VDD, within the wake-up row's 200 ns
 model_bandwidth       at most 10 % at tt           \|model bandwidth / transistor bandwidth - 1\|, model fitted to block benches run at the same corner
 model_rx              at most 200 ohm at tt        X resistance of the fitted model at vy 0.3 V; 200 ohm is 2% of Rx, so the X voltage under load stays within the transfer row's 2%
-====================  ===========================  =================================================================================================================================================================================================================================
+====================  ===========================  ================================================================================================================================================================================================================================================================================================
 
 .. end generated: rows
 
@@ -168,23 +168,23 @@ bandwidth             at least 20 MHz              35.5          38.1          3
 offset                at least -10, at most 10 mV  not run       not run
 transfer_mismatch     at least -2, at most 2 %     not run       not run
 transfer_mismatch_50  at least -2, at most 2 %     not run       not run
-wakeup                at most 200 ns               73.7          74.9
-wakeup_rearm          at most 200 ns               72.5          73.6
-wakeup_low            at most 200 ns               134           133
+wakeup                at most 200 ns               51.9          51.9
+wakeup_rearm          at most 200 ns               52.9          53.4
+wakeup_low            at most 200 ns               124           121
 from_zero             at most 200 ns               106           98.8
-enable_z              at least -0.3 V              -0.0125       -0.0113
+enable_z              at least -0.3 V              -0.146        -0.146
 enable_z_device       at most 1.95 V               1.83          1.82
 recovery              at most 200 ns               64.2          92.2
 overrange             at most 200 ns               28.8          28.2
 stability             at most 1 dB                 0             0
 startup               at most 10 mV                2.95          2.95
-powerdown             at most 3 uA at ff_hot       0.00101       0.00101
+powerdown             at most 3 uA at ff_hot       0.00102       0.00102
 active                at most 0.6 mA at tt         0.333         0.333
-supply_rejection      at most -30 dB               -38.9         -39.2
+supply_rejection      at most -30 dB               -38.9         -39.1
 xres                  at most 20 ohm, stretch      222 (missed)  222 (missed)
 aid_off               at most -150 mV at ss_hot    not run       not run
-noref                 at least -10, at most 10 mV  -0.00558      -0.00482
-noref_hold            at most 200 ns               79.3          77.9
+noref                 at least -10, at most 10 mV  -0.00231      -0.00889
+noref_hold            at most 200 ns               94.7          94.7
 model_bandwidth       at most 10 % at tt           model only    model only    1.13
 model_rx              at most 200 ohm at tt        model only    model only    30.9
 ====================  ===========================  ============  ============  =====
@@ -198,28 +198,28 @@ function              at most 0                    0               0
 function_tt           at most 0 at tt              0               0
 transfer              at most 2 %                  0.649           0.649
 transfer_fine         at most 0.5 %, stretch       0.649 (missed)  0.649 (missed)
-bandwidth             at least 20 MHz              41              49.1            51.7
+bandwidth             at least 20 MHz              41              49.2            51.8
 offset                at least -10, at most 10 mV  not run         not run
 transfer_mismatch     at least -2, at most 2 %     not run         not run
 transfer_mismatch_50  at least -2, at most 2 %     not run         not run
-wakeup                at most 200 ns               78.6            80.4
-wakeup_rearm          at most 200 ns               77.3            79.2
-wakeup_low            at most 200 ns               130             147
+wakeup                at most 200 ns               68              70.5
+wakeup_rearm          at most 200 ns               69.1            71
+wakeup_low            at most 200 ns               128             151
 from_zero             at most 200 ns               78.2            104
-enable_z              at least -0.3 V              -0.0197         -0.0229
+enable_z              at least -0.3 V              -0.101          -0.101
 enable_z_device       at most 1.95 V               1.72            1.71
 recovery              at most 200 ns               64.8            98.8
-overrange             at most 200 ns               29.8            29.8
+overrange             at most 200 ns               29.8            29.2
 stability             at most 1 dB                 0               0
 startup               at most 10 mV                4.29            4.29
-powerdown             at most 3 uA at ff_hot       9.22e-05        9.22e-05
+powerdown             at most 3 uA at ff_hot       9.85e-05        9.85e-05
 active                at most 0.6 mA at tt         0.303           0.303
 supply_rejection      at most -30 dB               -35.1           -35.4
 xres                  at most 20 ohm, stretch      143 (missed)    143 (missed)
 aid_off               at most -150 mV at ss_hot    not run         not run
-noref                 at least -10, at most 10 mV  0.00343         0.003
-noref_hold            at most 200 ns               92.9            92.8
-model_bandwidth       at most 10 % at tt           model only      model only      5.4
+noref                 at least -10, at most 10 mV  -0.000323       0.000434
+noref_hold            at most 200 ns               112             112
+model_bandwidth       at most 10 % at tt           model only      model only      5.2
 model_rx              at most 200 ohm at tt        model only      model only      60.9
 ====================  ===========================  ==============  ==============  =====
 
@@ -236,24 +236,24 @@ bandwidth             at least 20 MHz              27.8          29.7          2
 offset                at least -10, at most 10 mV  not run       not run
 transfer_mismatch     at least -2, at most 2 %     not run       not run
 transfer_mismatch_50  at least -2, at most 2 %     not run       not run
-wakeup                at most 200 ns               77.3          78.8
-wakeup_rearm          at most 200 ns               76.7          77.7
-wakeup_low            at most 200 ns               175           175
+wakeup                at most 200 ns               53.7          53.1
+wakeup_rearm          at most 200 ns               55.4          55.2
+wakeup_low            at most 200 ns               165           161
 from_zero             at most 200 ns               142           130
-enable_z              at least -0.3 V              -0.00932      -0.00835
-enable_z_device       at most 1.95 V               1.73          1.72
-recovery              at most 200 ns               88.2          111
+enable_z              at least -0.3 V              -0.101        -0.101
+enable_z_device       at most 1.95 V               1.74          1.72
+recovery              at most 200 ns               87.8          111
 overrange             at most 200 ns               34.8          34.2
 stability             at most 1 dB                 0             0
 startup               at most 10 mV                3.47          3.47
-powerdown             at most 3 uA at ff_hot       0.0394        0.0394
+powerdown             at most 3 uA at ff_hot       0.0395        0.0395
 active                at most 0.6 mA at tt         0.298         0.298
-supply_rejection      at most -30 dB               -37.1         -37.3
+supply_rejection      at most -30 dB               -37           -37.3
 xres                  at most 20 ohm, stretch      235 (missed)  235 (missed)
 aid_off               at most -150 mV at ss_hot    not run       not run
-noref                 at least -10, at most 10 mV  0.00354       -0.0046
-noref_hold            at most 200 ns               107           107
-model_bandwidth       at most 10 % at tt           model only    model only    0.765
+noref                 at least -10, at most 10 mV  0.00389       0.00388
+noref_hold            at most 200 ns               142           141
+model_bandwidth       at most 10 % at tt           model only    model only    0.766
 model_rx              at most 200 ohm at tt        model only    model only    42.9
 ====================  ===========================  ============  ============  =====
 
@@ -270,13 +270,13 @@ bandwidth             at least 20 MHz              26.8            28           
 offset                at least -10, at most 10 mV  not run         not run
 transfer_mismatch     at least -2, at most 2 %     not run         not run
 transfer_mismatch_50  at least -2, at most 2 %     not run         not run
-wakeup                at most 200 ns               73.6            75
-wakeup_rearm          at most 200 ns               72.9            74.2
-wakeup_low            at most 200 ns               159             161
+wakeup                at most 200 ns               53.9            53.8
+wakeup_rearm          at most 200 ns               55.5            55.4
+wakeup_low            at most 200 ns               150             151
 from_zero             at most 200 ns               152             160
-enable_z              at least -0.3 V              -0.00994        -0.00892
-enable_z_device       at most 1.95 V               1.93            1.92
-recovery              at most 200 ns               80.8            110
+enable_z              at least -0.3 V              -0.17           -0.17
+enable_z_device       at most 1.95 V               1.94            1.93
+recovery              at most 200 ns               80.2            110
 overrange             at most 200 ns               33.2            33.2
 stability             at most 1 dB                 0               0
 startup               at most 10 mV                5.09            5.09
@@ -285,8 +285,8 @@ active                at most 0.6 mA at tt         0.363           0.363
 supply_rejection      at most -30 dB               -37.6           -37.8
 xres                  at most 20 ohm, stretch      307 (missed)    307 (missed)
 aid_off               at most -150 mV at ss_hot    not run         not run
-noref                 at least -10, at most 10 mV  0.0531          0.0529
-noref_hold            at most 200 ns               69.4            69.3
+noref                 at least -10, at most 10 mV  0.00606         0.00606
+noref_hold            at most 200 ns               110             110
 model_bandwidth       at most 10 % at tt           model only      model only      2.61
 model_rx              at most 200 ohm at tt        model only      model only      35.9
 ====================  ===========================  ==============  ==============  =====
@@ -304,23 +304,23 @@ bandwidth             at least 20 MHz              42.8          45.9          4
 offset                at least -10, at most 10 mV  not run       not run
 transfer_mismatch     at least -2, at most 2 %     not run       not run
 transfer_mismatch_50  at least -2, at most 2 %     not run       not run
-wakeup                at most 200 ns               70.3          71
-wakeup_rearm          at most 200 ns               69.2          70.2
-wakeup_low            at most 200 ns               109           107
+wakeup                at most 200 ns               51.4          51.3
+wakeup_rearm          at most 200 ns               51.6          52.4
+wakeup_low            at most 200 ns               98.9          97.8
 from_zero             at most 200 ns               79.8          76.8
-enable_z              at least -0.3 V              -0.0169       -0.0151
-enable_z_device       at most 1.95 V               1.92          1.91
+enable_z              at least -0.3 V              -0.182        -0.182
+enable_z_device       at most 1.95 V               1.93          1.92
 recovery              at most 200 ns               50.2          78.2
 overrange             at most 200 ns               24.2          23.8
 stability             at most 1 dB                 0             0
 startup               at most 10 mV                2.94          2.94
-powerdown             at most 3 uA at ff_hot       0.00015       0.00015
-active                at most 0.6 mA at tt         0.376         0.376
-supply_rejection      at most -30 dB               -39.8         -40.1
+powerdown             at most 3 uA at ff_hot       0.000156      0.000156
+active                at most 0.6 mA at tt         0.377         0.377
+supply_rejection      at most -30 dB               -39.8         -40
 xres                  at most 20 ohm, stretch      334 (missed)  334 (missed)
 aid_off               at most -150 mV at ss_hot    not run       not run
-noref                 at least -10, at most 10 mV  -0.000522     -0.00161
-noref_hold            at most 200 ns               58.6          58.7
+noref                 at least -10, at most 10 mV  -0.00673      -0.0053
+noref_hold            at most 200 ns               69            67.8
 model_bandwidth       at most 10 % at tt           model only    model only    1.97
 model_rx              at most 200 ohm at tt        model only    model only    23.1
 ====================  ===========================  ============  ============  =====
@@ -339,37 +339,41 @@ Figure                                                       Netlist    tt      
 bandwidth at vy 0.1 V (MHz)                                  extracted  16.4      22.1     11.2      11.7      22.2
 bandwidth at vy 0.1 V (MHz)                                  schematic  16        21.5     11        11.7      21.6
 bandwidth at vy 0.05 V (MHz)                                 extracted  7.84      10.1     4.99      5.72      11.5
-bandwidth at vy 0.05 V (MHz)                                 schematic  7.93      10.2     5.1       5.86      11.5
-iZ overshoot after Y returns from -0.3 to 0.3 V (%)          extracted  7.21      14.4     1.3       2.73e-05  10.1
-iZ overshoot after Y returns from -0.3 to 0.3 V (%)          schematic  7e-05     3.97     0.000105  5.71e-05  3.21e-05
+bandwidth at vy 0.05 V (MHz)                                 schematic  7.94      10.2     5.1       5.86      11.5
+iZ overshoot after Y returns from -0.3 to 0.3 V (%)          extracted  7.21      14.4     1.3       3.23e-05  10.1
+iZ overshoot after Y returns from -0.3 to 0.3 V (%)          schematic  0.00011   3.97     0.000115  6.18e-05  3.84e-05
 Y current while Y is held at -0.3 V, into the pin (uA)       extracted  -115      -127     -106      -106      -123
 Y current while Y is held at -0.3 V, into the pin (uA)       schematic  -115      -127     -105      -105      -123
 iZ settling after Y returns from -0.3 to 0.05 V (ns)         extracted  269       260      351       331       221
 iZ settling after Y returns from -0.3 to 0.05 V (ns)         schematic  216       161      291       295       175
-iZ overshoot after Y returns from -0.3 to 0.05 V (%)         extracted  3.25      9.64     1.46      6.74e-06  4.89
-iZ overshoot after Y returns from -0.3 to 0.05 V (%)         schematic  0.000173  0.502    0.0531    1.05e-05  4.35e-06
+iZ overshoot after Y returns from -0.3 to 0.05 V (%)         extracted  3.25      9.64     1.46      6.36e-06  4.89
+iZ overshoot after Y returns from -0.3 to 0.05 V (%)         schematic  0.000123  0.505    0.0531    9.89e-06  7.68e-07
 iZ below final 50 ns after Y steps from 0 to 0.05 V (%)      extracted  28.8      17.9     40.1      40.5      13.3
 iZ below final 50 ns after Y steps from 0 to 0.05 V (%)      schematic  23.4      13.1     35.1      36.1      11
-iZ below final 50 ns after Y steps from 0 to 0.3 V (%)       extracted  0.481     0.868    -0.892    2.5       0.0592
-iZ below final 50 ns after Y steps from 0 to 0.3 V (%)       schematic  0.104     0.258    1.57      1.49      0.00848
-time of the lowest Z after the EN edge, vy 0.05 V (ns)       extracted  2.79      57.6     4.19      2.79      6.41
-time of the lowest Z after the EN edge, vy 0.05 V (ns)       schematic  2.58      56.6     3.79      2.74      5.61
-largest source-drain voltage of MP6C, vy 0.05 V (V)          extracted  1.81      1.71     1.72      1.91      1.91
-largest source-drain voltage of MP6C, vy 0.05 V (V)          schematic  1.82      1.72     1.73      1.92      1.92
-largest gate-drain voltage of MP6C, vy 0.05 V (V)            extracted  1.82      1.71     1.72      1.92      1.91
-largest gate-drain voltage of MP6C, vy 0.05 V (V)            schematic  1.83      1.72     1.73      1.93      1.92
-largest voltage across the buffer's follower, vy 0.3 V (V)   extracted  0.873     1.02     0.83      0.685     0.867
-largest voltage across the buffer's follower, vy 0.3 V (V)   schematic  0.874     1.02     0.831     0.686     0.867
-largest voltage across the follower's cascode, vy 0.3 V (V)  extracted  0.681     0.876    0.624     0.457     0.69
-largest voltage across the follower's cascode, vy 0.3 V (V)  schematic  0.681     0.874    0.626     0.458     0.691
-OUT/VDD at 1 MHz (dB)                                        extracted  -39.2     -35.4    -37.3     -37.8     -40.1
-OUT/VDD at 1 MHz (dB)                                        schematic  -38.9     -35.1    -37.1     -37.6     -39.8
-OUT/VDD at 10 MHz (dB)                                       extracted  -34.1     -26.2    -33.5     -33.1     -34.6
-OUT/VDD at 10 MHz (dB)                                       schematic  -30.3     -24.5    -29.2     -30.1     -31.3
+iZ below final 50 ns after Y steps from 0 to 0.3 V (%)       extracted  0.482     0.862    -0.892    2.5       0.06
+iZ below final 50 ns after Y steps from 0 to 0.3 V (%)       schematic  0.105     0.251    1.58      1.49      0.00856
+time of the lowest Z after the EN edge, vy 0.05 V (ns)       extracted  2.78      3.38     3.99      2.75      6.91
+time of the lowest Z after the EN edge, vy 0.05 V (ns)       schematic  7.95      2.99     3.79      2.53      5.75
+lowest Z, IREF 10 ns after the EN edge, vy 0.05 V (V)        extracted  -0.0142   -0.0119  -0.00918  -0.0084   -0.182
+lowest Z, IREF 10 ns after the EN edge, vy 0.05 V (V)        schematic  -0.0139   -0.0128  -0.01     -0.00914  -0.182
+lowest Z, IREF 500 ns after the EN edge, vy 0.05 V (V)       extracted  -0.146    -0.101   -0.101    -0.17     -0.182
+lowest Z, IREF 500 ns after the EN edge, vy 0.05 V (V)       schematic  -0.146    -0.101   -0.101    -0.17     -0.182
+largest source-drain voltage of MP6C, vy 0.05 V (V)          extracted  1.82      1.71     1.72      1.91      1.92
+largest source-drain voltage of MP6C, vy 0.05 V (V)          schematic  1.83      1.72     1.73      1.93      1.93
+largest gate-drain voltage of MP6C, vy 0.05 V (V)            extracted  1.82      1.71     1.72      1.93      1.92
+largest gate-drain voltage of MP6C, vy 0.05 V (V)            schematic  1.83      1.72     1.74      1.94      1.93
+largest voltage across the buffer's follower, vy 0.3 V (V)   extracted  0.738     0.912    0.683     0.536     0.746
+largest voltage across the buffer's follower, vy 0.3 V (V)   schematic  0.739     0.916    0.684     0.535     0.747
+largest voltage across the follower's cascode, vy 0.3 V (V)  extracted  0.611     0.822    0.549     0.378     0.624
+largest voltage across the follower's cascode, vy 0.3 V (V)  schematic  0.611     0.819    0.551     0.379     0.624
+OUT/VDD at 1 MHz (dB)                                        extracted  -39.1     -35.4    -37.3     -37.8     -40
+OUT/VDD at 1 MHz (dB)                                        schematic  -38.9     -35.1    -37       -37.6     -39.8
+OUT/VDD at 10 MHz (dB)                                       extracted  -33.4     -25.7    -32.6     -32.3     -34
+OUT/VDD at 10 MHz (dB)                                       schematic  -29.8     -24      -28.6     -29.5     -30.9
 Z/VDD at 1 MHz (dB)                                          extracted  -50.9     -43.4    -50.7     -50.3     -51.1
 Z/VDD at 1 MHz (dB)                                          schematic  -50.5     -42.8    -50       -50       -50.9
-Z/VDD at 10 MHz (dB)                                         extracted  -49.3     -32.8    -47.5     -54       -48.7
-Z/VDD at 10 MHz (dB)                                         schematic  -40.2     -29.2    -38.4     -40.8     -42.2
+Z/VDD at 10 MHz (dB)                                         extracted  -49.4     -32.8    -47.6     -54.5     -48.9
+Z/VDD at 10 MHz (dB)                                         schematic  -40.1     -29.2    -38.2     -40.7     -42.2
 ===========================================================  =========  ========  =======  ========  ========  ========
 
 From the extracted runs and the schematic runs (`Runs`_).
@@ -396,7 +400,7 @@ Plateau  Y source (V)  tt     ss_cold  ss_hot  ff_hot  ff_cold
 2        0.05          0.711  0.886    0.657   0.498   0.723
 3        0.1           0.735  0.911    0.681   0.522   0.747
 4        0.2           0.783  0.959    0.729   0.569   0.796
-5        0.3           0.832  1.008    0.778   0.617   0.845
+5        0.3           0.832  1.008    0.778   0.618   0.845
 6        0.5           0.929  1.104    0.874   0.714   0.942
 7        0.05          0.711  0.886    0.657   0.498   0.723
 8        0             0.692  0.868    0.640   0.480   0.703
@@ -443,9 +447,9 @@ Vy (V)  tt (MHz)  ss_cold (MHz)  ss_hot (MHz)  ff_hot (MHz)  ff_cold (MHz)
 0.1     16.4      22.1           11.2          11.7          22.2
 0.15    23.4      32             16.8          16.8          30.2
 0.2     29.1      39.5           21.7          21.1          36.4
-0.3     38.1      49.1           29.7          28            45.9
-0.4     43.5      55.1           35.2          33.4          51.9
-0.5     46        58.9           38.4          37.5          53.2
+0.3     38.1      49.2           29.7          28            45.9
+0.4     43.5      55.4           35.2          33.4          51.9
+0.5     46        59.1           38.4          37.5          53.2
 ======  ========  =============  ============  ============  =============
 
 .. figure:: bandwidth_vy.png
@@ -493,8 +497,8 @@ corner.
 ========================================  =========  ========  ========  =======  =======  ========
 Figure                                    Netlist    tt        ss_cold   ss_hot   ff_hot   ff_cold
 ========================================  =========  ========  ========  =======  =======  ========
-supply current with EN low (uA)           extracted  0.00101   9.22e-05  0.0394   1.04     0.00015
-supply current with EN low (uA)           schematic  0.00101   9.22e-05  0.0394   1.04     0.00015
+supply current with EN low (uA)           extracted  0.00102   9.85e-05  0.0395   1.04     0.000156
+supply current with EN low (uA)           schematic  0.00102   9.85e-05  0.0395   1.04     0.000156
 Y current with EN low, into the pin (uA)  extracted  1.13e-05  4.51e-06  0.00117  0.00201  4.55e-06
 Y current with EN low, into the pin (uA)  schematic  1.13e-05  4.51e-06  0.00117  0.00201  4.55e-06
 ========================================  =========  ========  ========  =======  =======  ========
@@ -555,19 +559,19 @@ value.
 
 .. begin generated: start
 
-=================================================  ===============  =======  =======  ========  ========  =======
-Figure                                             Limit            tt       ss_cold  ss_hot    ff_hot    ff_cold
-=================================================  ===============  =======  =======  ========  ========  =======
-wake-up from the EN edge, vy 0.05 V (ns)           at most 200 ns   133      147      175       161       107
-wake-up from the EN edge, vy 0.1 V (ns)            at most 200 ns   79.4     86.9     101       99.5      70
-wake-up from the EN edge, vy 0.3 V (ns)            at most 200 ns   74.9     80.4     78.8      75        71
-step from 1 us at 0 V to 0.05 V (ns)               at most 200 ns   98.8     104      130       160       76.8
-step from 1 us at 0 V to 0.3 V (ns)                at most 200 ns   38.8     49.2     49.8      56.2      36.8
-iZ below final 50 ns after the step to 0.05 V (%)                   28.8     17.9     40.1      40.5      13.3
-iZ below final 50 ns after the step to 0.3 V (%)                    0.481    0.868    -0.892    2.5       0.0592
-return from -0.3 V to 0.05 V (ns)                                   269      260      351       331       221
-lowest Z during enable, vy 0.05 and 0.3 V (V)      at least -0.3 V  -0.0113  -0.0229  -0.00835  -0.00892  -0.0151
-=================================================  ===============  =======  =======  ========  ========  =======
+=================================================  ===============  ======  =======  ======  ======  =======
+Figure                                             Limit            tt      ss_cold  ss_hot  ff_hot  ff_cold
+=================================================  ===============  ======  =======  ======  ======  =======
+wake-up from the EN edge, vy 0.05 V (ns)           at most 200 ns   121     151      161     151     97.8
+wake-up from the EN edge, vy 0.1 V (ns)            at most 200 ns   74.9    85.5     87.2    88.8    67.8
+wake-up from the EN edge, vy 0.3 V (ns)            at most 200 ns   51.9    70.5     53.1    53.8    51.3
+step from 1 us at 0 V to 0.05 V (ns)               at most 200 ns   98.8    104      130     160     76.8
+step from 1 us at 0 V to 0.3 V (ns)                at most 200 ns   38.8    49.2     49.8    56.2    36.8
+iZ below final 50 ns after the step to 0.05 V (%)                   28.8    17.9     40.1    40.5    13.3
+iZ below final 50 ns after the step to 0.3 V (%)                    0.482   0.862    -0.892  2.5     0.06
+return from -0.3 V to 0.05 V (ns)                                   269     260      351     331     221
+lowest Z during enable, IREF present or late (V)   at least -0.3 V  -0.146  -0.101   -0.101  -0.17   -0.182
+=================================================  ===============  ======  =======  ======  ======  =======
 
 From the extracted runs (`Runs`_).
 
@@ -633,52 +637,52 @@ fitted model, are kept in *Linearity and noise of the model* (``make linearity``
 
 .. begin generated: model
 
-=========================  ===========  ======================================================  ======  =======  ======  ======  =======
-Figure                     Unit         Meaning                                                 tt      ss_cold  ss_hot  ff_hot  ff_cold
-=========================  ===========  ======================================================  ======  =======  ======  ======  =======
-bw_error_pct               %            model bandwidth against the transistors, \|ratio - 1\|  1.127   5.403    0.7654  2.613   1.973
-f3db_transistors_mhz       MHz          bandwidth of the transistors in the same run, vy 0.3 V  38.09   49.07    29.71   27.96   45.9
-f3db_model_mhz             MHz          bandwidth of the model, vy 0.3 V                        38.52   51.72    29.48   28.69   46.81
-alpha                                   current gain from X to Z                                0.9956  0.9935   0.9948  0.9931  0.996
-z_offset_na                nA           Z current at zero X current                             33.71   34.84    40.54   99.32   34.34
-beta                                    voltage gain from Y to the open X port                  0.9942  0.993    0.992   0.9939  0.9945
-f_beta_mhz                 MHz          pole of the voltage gain's doublet                      122.9   60.66    37.18   105.4   428.3
-f_beta_zero_mhz            MHz          zero of the voltage gain's doublet                      113.4   72.42    36.2    95.14   254.5
-f_beta2_mhz                MHz          far pole of the voltage gain                            522.7   475.3    383.2   468.4   428.3
-offset_mv                  mV           offset of Vx at zero Vy and iX                          3.076   2.109    3.901   5       3.079
-rx_ohm                     ohm          resistance seen into X at low frequency                 30.87   60.88    42.9    35.86   23.13
-lx_uh                      uH           first inductive section of X                            10.26   12.48    0.5434  14.08   5.989
-rp_ohm                     ohm          resistance across lx                                    2406    1284     1905    2871    1668
-l2_uh                      uH           second inductive section of X                           0.7853  1.645    18.91   0.5317  0.831
-r2_ohm                     ohm          resistance across l2                                    982.9   3238     3639    1590    1164
-cx_ff                      fF           capacitance across the X port                           189.9   306.4    210.8   193.1   182.6
-gy_us                      uS           conductance seen into Y                                 0.3253  3.795    0.2608  0.1859  0.2679
-cy_ff                      fF           capacitance at Y                                        127.8   84.37    130.4   128.3   125.7
-ro_mohm                    Mohm         resistance seen into Z                                  29.89   27.88    32.76   15.46   25.94
-co_ff                      fF           capacitance at Z                                        9.521   8.949    9.443   10.09   9.521
-f_d2_mhz                   MHz          pole pair of the mirror's diode node                    76.74   133.8    59.23   59.62   95.58
-q_d2                                    quality factor of that pole pair                        0.482   0.407    0.4927  0.4925  0.4662
-f_zero_mhz                 MHz          right-half-plane zero of the current gain               182.9   108.7    135.1   167.2   239.4
-buffer_gain                             buffer gain, Z to OUT                                   0.9881  0.9885   0.984   0.9799  0.9903
-f_buffer_mhz               MHz          first pole of the buffer into 1 pF                      92.39   108      78.32   79.08   107.2
-f_buffer2_mhz              MHz          second pole of the buffer                               3541    1e+07    3029    3839    3808
-cgs_buffer_ff              fF           gate-source capacitance of the buffer's follower        191.4   161.8    197.7   216.5   187.6
-rx_load_kohm               kohm         Rx                                                      9.998   10.98    11.95   9.103   8.364
-rz_load_kohm               kohm         Rz                                                      4.999   5.491    5.976   4.552   4.182
-transfer_error_pct         %            worst \|iZ/iX - 1\|, 5 to 50 uA                         0.3732  0.5852   0.4371  1.3     0.3281
-follower_noise_nv          nV/sqrt(Hz)  noise of the follower pair, in series with X            13.07   10.66    17.95   15.88   9.834
-mirror_noise_pa            pA/sqrt(Hz)  noise current of the mirror into Z                      3.203   2.91     3.255   3.527   3.232
-buffer_noise_nv            nV/sqrt(Hz)  noise of the buffer, at its input                       6.118   4.937    7.793   7.805   4.941
-bias_noise_nv              nV/sqrt(Hz)  noise of the bias lines, at OUT                         30.98   23.17    37.99   42.16   26.28
-rx_noise_ratio                          Rx noise against 4kT Rx                                 0.9751  0.925    0.9521  0.9754  0.9875
-rz_noise_ratio                          Rz noise against 4kT/Rz                                 0.9963  0.9981   0.9941  0.9956  0.9978
-noise_transistors_1mhz_nv  nV/sqrt(Hz)  noise at OUT at 1 MHz, transistors                      39.61   33.68    47.41   48.51   34.44
-noise_model_1mhz_nv        nV/sqrt(Hz)  noise at OUT at 1 MHz, model                            39.7    32.96    47.82   49.51   34.19
-noise_error_10mhz_pct      %            model noise against the transistors at 10 MHz           2.946   4.048    2.742   1.203   2.966
-noise_transistors_uv       uV           noise at OUT from 1 kHz to 100 MHz, transistors         219.5   207.1    258.1   236     188.7
-noise_model_uv             uV           noise at OUT from 1 kHz to 100 MHz, model               232.1   221.2    274     247.6   199.3
-fit_error_pct              %            worst error of the port fits below 100 MHz              2.786   6.894    3.181   3.472   2.415
-=========================  ===========  ======================================================  ======  =======  ======  ======  =======
+=========================  ===========  ======================================================  ======  =======  ======  =======  =======
+Figure                     Unit         Meaning                                                 tt      ss_cold  ss_hot  ff_hot   ff_cold
+=========================  ===========  ======================================================  ======  =======  ======  =======  =======
+bw_error_pct               %            model bandwidth against the transistors, \|ratio - 1\|  1.127   5.197    0.7663  2.612    1.974
+f3db_transistors_mhz       MHz          bandwidth of the transistors in the same run, vy 0.3 V  38.1    49.22    29.71   27.96    45.91
+f3db_model_mhz             MHz          bandwidth of the model, vy 0.3 V                        38.52   51.77    29.48   28.69    46.81
+alpha                                   current gain from X to Z                                0.9956  0.9935   0.9948  0.9931   0.996
+z_offset_na                nA           Z current at zero X current                             33.71   34.81    40.54   99.32    34.34
+beta                                    voltage gain from Y to the open X port                  0.9942  0.993    0.992   0.9939   0.9945
+f_beta_mhz                 MHz          pole of the voltage gain's doublet                      122.9   60.72    37.18   105.4    428.3
+f_beta_zero_mhz            MHz          zero of the voltage gain's doublet                      113.4   72.51    36.2    95.14    254.5
+f_beta2_mhz                MHz          far pole of the voltage gain                            522.7   475.8    383.2   468.4    428.3
+offset_mv                  mV           offset of Vx at zero Vy and iX                          3.076   2.109    3.901   5        3.079
+rx_ohm                     ohm          resistance seen into X at low frequency                 30.87   60.88    42.9    35.86    23.13
+lx_uh                      uH           first inductive section of X                            10.26   12.48    0.5434  14.08    5.989
+rp_ohm                     ohm          resistance across lx                                    2406    1284     1905    2871     1668
+l2_uh                      uH           second inductive section of X                           0.7853  1.645    18.91   0.5317   0.8311
+r2_ohm                     ohm          resistance across l2                                    982.9   3236     3639    1590     1164
+cx_ff                      fF           capacitance across the X port                           189.9   306.4    210.8   193.1    182.6
+gy_us                      uS           conductance seen into Y                                 0.3253  3.795    0.2608  0.1859   0.2679
+cy_ff                      fF           capacitance at Y                                        127.8   84.27    130.4   128.3    125.7
+ro_mohm                    Mohm         resistance seen into Z                                  29.89   27.88    32.76   15.46    25.94
+co_ff                      fF           capacitance at Z                                        9.521   8.949    9.443   10.09    9.521
+f_d2_mhz                   MHz          pole pair of the mirror's diode node                    76.74   133.9    59.23   59.62    95.58
+q_d2                                    quality factor of that pole pair                        0.482   0.4068   0.4927  0.4925   0.4662
+f_zero_mhz                 MHz          right-half-plane zero of the current gain               182.9   108.6    135.1   167.2    239.4
+buffer_gain                             buffer gain, Z to OUT                                   0.9881  0.9883   0.984   0.9799   0.9903
+f_buffer_mhz               MHz          first pole of the buffer into 1 pF                      92.4    108.4    78.32   79.08    107.3
+f_buffer2_mhz              MHz          second pole of the buffer                               3711    1e+07    3168    3981     3940
+cgs_buffer_ff              fF           gate-source capacitance of the buffer's follower        191.4   161.6    197.8   216.6    187.7
+rx_load_kohm               kohm         Rx                                                      9.998   10.98    11.95   9.103    8.364
+rz_load_kohm               kohm         Rz                                                      4.999   5.491    5.976   4.552    4.182
+transfer_error_pct         %            worst \|iZ/iX - 1\|, 5 to 50 uA                         0.3733  0.5851   0.4371  1.3      0.3281
+follower_noise_nv          nV/sqrt(Hz)  noise of the follower pair, in series with X            13.07   10.66    17.95   15.88    9.834
+mirror_noise_pa            pA/sqrt(Hz)  noise current of the mirror into Z                      3.203   2.91     3.255   3.527    3.232
+buffer_noise_nv            nV/sqrt(Hz)  noise of the buffer, at its input                       6.119   4.938    7.795   7.809    4.942
+bias_noise_nv              nV/sqrt(Hz)  noise of the bias lines, at OUT                         31.19   23.41    38.29   42.41    26.43
+rx_noise_ratio                          Rx noise against 4kT Rx                                 0.9751  0.9252   0.9521  0.9754   0.9875
+rz_noise_ratio                          Rz noise against 4kT/Rz                                 0.9963  0.9984   0.9941  0.9956   0.9978
+noise_transistors_1mhz_nv  nV/sqrt(Hz)  noise at OUT at 1 MHz, transistors                      39.63   33.7     47.45   48.55    34.46
+noise_model_1mhz_nv        nV/sqrt(Hz)  noise at OUT at 1 MHz, model                            39.86   33.12    48.05   49.73    34.3
+noise_error_10mhz_pct      %            model noise against the transistors at 10 MHz           1.987   3.25     1.616   -0.0992  2.24
+noise_transistors_uv       uV           noise at OUT from 1 kHz to 100 MHz, transistors         220.8   208.1    259.7   238      189.9
+noise_model_uv             uV           noise at OUT from 1 kHz to 100 MHz, model               233.1   222      275     248.9    200.2
+fit_error_pct              %            worst error of the port fits below 100 MHz              2.785   7.919    3.178   3.473    2.413
+=========================  ===========  ======================================================  ======  =======  ======  =======  =======
 
 From ``build/model-corners/model.txt``, the output of ``make model-corners``.
 
