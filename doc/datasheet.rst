@@ -705,8 +705,8 @@ Every row not yet met and every part not yet built stands in the pending list, w
 =================================  =================================================================================================================================================================================================================================================================================================================================================================================================================================================
 Item                               Best figure and reason
 =================================  =================================================================================================================================================================================================================================================================================================================================================================================================================================================
-ccsense:spec:transfer_mismatch     8.2% at 3 sigma at tt (50 samples, extracted core; 7.3 to 9.6% over the corners in make mismatch) against 2%, out of reach after three recorded attempts; MP3/MP6 mismatch at the gm/I that the D2 pole needs, and 2% would take about 1000 um2 a PMOS with the D2 pole near 3 MHz; the bank is pfet_01v8_lvt (13.9 mV um) rather than pfet_01v8 (5.9 mV um) because pfet_01v8 would put D2 at 0.32 V at 60 uA and ss_cold, under the 0.55 V of X
-ccsense:spec:transfer_mismatch_50  3.76% at 3 sigma at tt (50 samples, extracted core; 3.2 to 4.9% over the corners in make mismatch) against 2%, out of reach after three recorded attempts; 1.6% needs PMOS units of L 3.2 um, which cut the bandwidth to 8.9 MHz at ss_hot; pfet_01v8 (5.9 mV um against 13.9 for pfet_01v8_lvt) would put D2 under X at ss_cold
+ccsense:spec:transfer_mismatch     7.8% at 3 sigma at tt (50 samples, extracted core; 6.9 to 9.8% over the corners in make mismatch) against 2%, out of reach after three recorded attempts; MP3/MP6 mismatch at the gm/I that the D2 pole needs, and 2% would take about 1000 um2 a PMOS with the D2 pole near 3 MHz; the bank is pfet_01v8_lvt (13.9 mV um) rather than pfet_01v8 (5.9 mV um) because pfet_01v8 would put D2 at 0.32 V at 60 uA and ss_cold, under the 0.55 V of X
+ccsense:spec:transfer_mismatch_50  3.9% at 3 sigma at tt (50 samples, extracted core; 3.3 to 5.1% over the corners in make mismatch) against 2%, out of reach after three recorded attempts; 1.6% needs PMOS units of L 3.2 um, which cut the bandwidth to 8.9 MHz at ss_hot; pfet_01v8 (5.9 mV um against 13.9 for pfet_01v8_lvt) would put D2 under X at ss_cold
 =================================  =================================================================================================================================================================================================================================================================================================================================================================================================================================================
 
 .. end generated: pending

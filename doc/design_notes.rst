@@ -237,7 +237,9 @@ Step from a rest at 0 V
    the core idles near 1.5 uA, the step settles in 77 to 160 ns, the offset
    at vy 0.05 V is unchanged to three digits at every corner, and nothing
    peaks. The recovery from -0.3 V also became faster (78 to 111 ns against
-   120 to 159 ns).
+   120 to 159 ns). The cost is in the X resistance near 5 uA, a stretch
+   figure, which rose from 157 to 334 ohm at ff_cold and from 184 to 222 ohm
+   at tt, since the kick still acts there when vy is below 0.05 V.
 
 PB boost against the wake-up at 0.3 V
    A boost of 20 uA tripled the buffer current during the one-shot, so OUT
@@ -340,6 +342,12 @@ These figures meet their rows but not the budgets that keep margin.
   lvt PB diode holding PB at 0.67 V (see *Supply ripple through the PB line* under
   Buffer). NB and PB settle to 1% in 45 to 59 ns after enable against 40 ns
   in the wake-up budget.
+- The offset at 3 sigma is 6.9 mV at tt, within its 7.6 mV budget, but
+  reaches 9.1 mV at ff_hot and 7.8 mV at ss_hot and vy = 0.05 V in ``make
+  mismatch`` (extracted core), where the systematic part above adds to the
+  spread.
+- noref_hold takes 68 to 141 ns against 200 ns, since the lift waits for
+  its delay (*Light-load start*).
 
 Transfer under mismatch
 -----------------------
@@ -356,10 +364,10 @@ Attempt 2
    ss_hot the sigma is 2.18% at 5 uA. A 3-sigma spread of 2% at 5 uA needs
    about 1000 um2 a PMOS, which would bring the D2 pole down to about 3 MHz.
 
-The same units, drawn and extracted, give 8.2% and 3.8% at 3 sigma at tt in
-``signoff run`` (7.4% and 3.7% before the bias and buffer devices changed
-the mismatch draws). ``make mismatch`` on the extracted core gives 7.3 to
-9.6% at 5 uA and 3.2 to 4.9% at 50 uA over the five corners, worst at
+The same units, drawn and extracted, give 7.8% and 3.9% at 3 sigma at tt in
+``make mismatch`` on this revision (8.2% and 3.8%, and 7.4% and 3.7% before
+that, as the bias and buffer devices changed the mismatch draws), and 6.9
+to 9.8% at 5 uA and 3.3 to 5.1% at 50 uA over the five corners, worst at
 ss_cold. Each attempt has its record in doc/attempts, which the two rows
 name as out of reach.
 

@@ -32,8 +32,8 @@ figures in *Corner crossings and mismatch*.
        7.6 mV and 26 MHz at ss_hot.
      - ``offset`` row, 50 mismatch samples at vy 0.05 and 0.5 V at tt.
        ``bandwidth`` row at every corner, on the extracted core. The same
-       mismatch run at every corner (``make mismatch``) gives at most
-       7.8 mV, at ff_hot and vy 0.05 V.
+       mismatch run at every corner (``make mismatch``, extracted core)
+       gives at most 9.1 mV, at ff_hot and vy 0.05 V.
    * - DR2
      - serious
      - The positive loop (T0 of 0.14 to 0.28 at vy 0.3 V) lowers the mirror

@@ -31,25 +31,29 @@ The conveyor core is drawn (layout/ccsense_core.tcl) and signed off on its extra
 | function, misses | 0 | 0 | 0 | 0 | 0 | 0 | |
 | transfer, worst \|iZ/iX - 1\| from 5 to 50 uA (%) | 2 | 0.39 | 0.65 | 0.46 | 0.79 | 0.34 | 0.37 |
 | core_transfer, drawn core alone (%) | 2 | 0.39 | 0.65 | 0.46 | 0.79 | 0.34 | |
-| bandwidth, Y source to OUT, vy 0.3 V (MHz) | at least 20 | 38.2 | 49.3 | 29.8 | 28.0 | 46.0 | 38.6 |
-| offset, Vx - Vy, 3 sigma (mV) | 10 | 6.1 | -7.1 | 7.0 | 8.3 | 6.0 | |
-| wakeup, to 1% of iZ (ns) | 200 | 70 | 98 | 82 | 60 | 57 | |
-| wakeup_rearm, after a 5 ns low pulse on EN (ns) | 200 | 54 | 57 | 58 | 58 | 53 | |
-| recovery, after 1 us of Y at -0.3 V (ns) | 200 | 140 | 152 | 159 | 151 | 120 | |
+| bandwidth, Y source to OUT, vy 0.3 V (MHz) | at least 20 | 38.1 | 49.2 | 29.7 | 28.0 | 45.9 | 38.5 |
+| offset, Vx - Vy, 3 sigma (mV) | 10 | 6.9 | -7.7 | 7.8 | 9.1 | 6.8 | |
+| wakeup, to 1% of iZ, vy 0.3 V (ns) | 200 | 52 | 70 | 53 | 54 | 51 | |
+| wakeup_low, to 1% of iZ, vy 0.05 and 0.1 V (ns) | 200 | 121 | 151 | 161 | 151 | 98 | |
+| from_zero, 1 us at 0 V then a step to 0.05 or 0.3 V (ns) | 200 | 99 | 104 | 130 | 160 | 77 | |
+| enable_z, lowest Z at enable, IREF present or late (V) | at least -0.3 | -0.15 | -0.10 | -0.10 | -0.17 | -0.18 | |
+| enable_z_device, largest voltage on a device on Z (V) | 1.95 | 1.82 | 1.71 | 1.72 | 1.93 | 1.92 | |
+| wakeup_rearm, after a 5 ns low pulse on EN (ns) | 200 | 53 | 71 | 55 | 55 | 52 | |
+| recovery, after 1 us of Y at -0.3 V (ns) | 200 | 92 | 99 | 111 | 110 | 78 | |
 | overrange, after 1 us of the Y source at VDD (ns) | 200 | 28 | 29 | 34 | 33 | 24 | |
-| supply_rejection, OUT/VDD at 1 MHz (dB) | at most -30 | -39.2 | -35.4 | -37.4 | -37.9 | -40.1 | |
-| stability, peaking at vy 0.01, 0.05 and 0.5 V (dB) | 1 | 0 | 0 | 0 | 0 | 0.04 | |
+| supply_rejection, OUT/VDD at 1 MHz (dB) | at most -30 | -39.1 | -35.4 | -37.3 | -37.8 | -40.0 | |
+| stability, peaking at vy 0.01, 0.05 and 0.5 V (dB) | 1 | 0 | 0 | 0 | 0 | 0 | |
 | startup, \|Vx - Vy\| after a 10 us supply ramp (mV) | 10 | 2.9 | 4.3 | 3.5 | 5.1 | 2.9 | |
-| aid_off, MN32 gate-source voltage at vy 0 and 0.01 V, 3 sigma (mV) | at most -150 at ss_hot | | | -409 | | | |
+| aid_off, MN32 gate-source voltage at vy 0 and 0.01 V, 3 sigma (mV) | at most -150 at ss_hot | | | -442 | | | |
 | powerdown, supply current with EN low (uA) | 3 at ff_hot | | | | 1.04 | | |
 | active, supply current at vy 0.5 V (mA) | 0.6 at tt | 0.33 | | | | | |
-| noref, VDD - OUT with IREF open, worst plateau (mV) | 10 either way | -0.005 | -0.16 | 0.003 | 0.005 | -0.0004 | |
-| noref_hold, EN edge to OUT within 50 mV of VDD, IREF open (ns) | 200 | 32 | 40 | 38 | 27 | 27 | |
-| transfer_mismatch, iZ/iX - 1 at 5 uA, 3 sigma (%) | 2 | 8.2 (unmet) | 9.6 (unmet) | 7.3 (unmet) | 7.6 (unmet) | 9.5 (unmet) | |
-| transfer_mismatch_50, iZ/iX - 1 at 50 uA, 3 sigma (%) | 2 | 3.8 (unmet) | 4.9 (unmet) | 3.5 (unmet) | 3.2 (unmet) | 4.0 (unmet) | |
-| xres, stretch, \|rx\| at 1 kHz from 5 to 50 uA (ohm) | 20 | 184 | 143 | 235 | 299 | 157 | 31 at 30 uA |
+| noref, VDD - OUT with IREF open, worst plateau (mV) | 10 either way | -0.009 | 0.0004 | 0.004 | 0.006 | -0.005 | |
+| noref_hold, EN edge to OUT within 50 mV of VDD, IREF open (ns) | 200 | 95 | 112 | 141 | 110 | 68 | |
+| transfer_mismatch, iZ/iX - 1 at 5 uA, 3 sigma (%) | 2 | -7.8 (unmet) | -9.8 (unmet) | -6.9 (unmet) | 7.1 (unmet) | -8.8 (unmet) | |
+| transfer_mismatch_50, iZ/iX - 1 at 50 uA, 3 sigma (%) | 2 | -3.9 (unmet) | -5.1 (unmet) | -3.6 (unmet) | -3.3 (unmet) | -4.2 (unmet) | |
+| xres, stretch, \|rx\| at 1 kHz from 5 to 50 uA (ohm) | 20 | 222 | 143 | 235 | 307 | 334 | 31 at 30 uA |
 | transfer_fine, stretch (%) | 0.5 | 0.39 | 0.65 | 0.46 | 0.79 | 0.34 | 0.37 |
-| model_bandwidth, \|model / transistors - 1\| of the bandwidth (%) | 10 at tt | | | | | | 1.2 |
+| model_bandwidth, \|model / transistors - 1\| of the bandwidth (%) | 10 at tt | | | | | | 1.1 |
 | model_rx, X resistance of the model at vy 0.3 V (ohm) | 200 at tt | | | | | | 31 |
 
 Testbench figures beside the rows, extracted core:
@@ -58,10 +62,12 @@ Testbench figures beside the rows, extracted core:
 |---|---|---|---|---|---|
 | bandwidth at vy 0.1 V (MHz) | 16.4 | 22.1 | 11.2 | 11.7 | 22.2 |
 | bandwidth at vy 0.05 V (MHz) | 7.8 | 10.1 | 5.0 | 5.7 | 11.5 |
-| overshoot of iZ after Y returns from -0.3 V (%) | 6.7 | 14.6 | 1.1 | 0.0 | 9.6 |
-| current out of Y while Y is held at -0.3 V (uA) | 114 | 126 | 105 | 105 | 122 |
+| iZ settling after Y returns from -0.3 V to 0.05 V (ns) | 269 | 260 | 351 | 331 | 221 |
+| iZ below its final value 50 ns after Y steps from 0 to 0.05 V (%) | 29 | 18 | 40 | 41 | 13 |
+| overshoot of iZ after Y returns from -0.3 V (%) | 7.2 | 14.4 | 1.3 | 0.0 | 10.1 |
+| current out of Y while Y is held at -0.3 V (uA) | 115 | 127 | 106 | 106 | 123 |
 | current into Y while the Y source is held at VDD (uA) | 95 | 70 | 76 | 124 | 122 |
-| OUT/VDD at 10 MHz (dB) | -33.9 | -25.8 | -33.1 | -32.7 | -34.5 |
+| OUT/VDD at 10 MHz (dB) | -33.4 | -25.7 | -32.6 | -32.3 | -34.0 |
 | p-well and deep n-well junction leakage in power-down (nA) | 0.006 | 0.006 | 1.2 | 1.1 | 0.005 |
 
 ### Schematic
@@ -70,22 +76,26 @@ Testbench figures beside the rows, extracted core:
 |---|---|---|---|---|---|---|
 | function, misses | 0 | 0 | 0 | 0 | 0 | 0 |
 | transfer (%) | 2 | 0.39 | 0.65 | 0.46 | 0.79 | 0.34 |
-| bandwidth, vy 0.3 V (MHz) | at least 20 | 35.5 | 40.9 | 27.8 | 26.8 | 42.8 |
-| offset, 3 sigma (mV) | 10 | 5.6 | -7.2 | 6.5 | 7.8 | 5.5 |
-| wakeup (ns) | 200 | 58 | 83 | 65 | 58 | 53 |
-| wakeup_rearm (ns) | 200 | 54 | 58 | 58 | 58 | 52 |
-| recovery (ns) | 200 | 82 | 85 | 107 | 98 | 65 |
+| bandwidth, vy 0.3 V (MHz) | at least 20 | 35.5 | 41.0 | 27.8 | 26.8 | 42.8 |
+| offset, 3 sigma (mV) | 10 | 6.7 | -7.5 | 7.6 | 8.9 | 6.6 |
+| wakeup (ns) | 200 | 52 | 68 | 54 | 54 | 51 |
+| wakeup_low (ns) | 200 | 124 | 128 | 165 | 150 | 99 |
+| from_zero (ns) | 200 | 106 | 78 | 142 | 152 | 80 |
+| enable_z (V) | at least -0.3 | -0.15 | -0.10 | -0.10 | -0.17 | -0.18 |
+| enable_z_device (V) | 1.95 | 1.83 | 1.72 | 1.74 | 1.94 | 1.93 |
+| wakeup_rearm (ns) | 200 | 53 | 69 | 55 | 55 | 52 |
+| recovery (ns) | 200 | 64 | 65 | 88 | 80 | 50 |
 | overrange (ns) | 200 | 29 | 30 | 35 | 33 | 24 |
-| supply_rejection (dB) | at most -30 | -38.9 | -35.2 | -37.1 | -37.6 | -39.8 |
+| supply_rejection (dB) | at most -30 | -38.9 | -35.1 | -37.0 | -37.6 | -39.8 |
 | stability (dB) | 1 | 0 | 0 | 0 | 0 | 0 |
 | startup (mV) | 10 | 2.9 | 4.3 | 3.5 | 5.1 | 2.9 |
 | powerdown (uA) | 3 at ff_hot | | | | 1.04 | |
 | active (mA) | 0.6 at tt | 0.33 | | | | |
-| noref (mV) | 10 either way | -0.0007 | 0.002 | -0.006 | 0.007 | -0.0005 |
-| noref_hold (ns) | 200 | 33 | 40 | 38 | 27 | 27 |
-| transfer_mismatch, 3 sigma (%) | 2 | 7.5 (unmet) | 9.4 (unmet) | 6.6 (unmet) | 6.9 (unmet) | 8.5 (unmet) |
-| transfer_mismatch_50, 3 sigma (%) | 2 | 3.7 (unmet) | 4.9 (unmet) | 3.4 (unmet) | 3.2 (unmet) | 4.0 (unmet) |
-| xres, stretch (ohm) | 20 | 184 | 143 | 235 | 299 | 157 |
+| noref (mV) | 10 either way | -0.002 | -0.0003 | 0.004 | 0.006 | -0.007 |
+| noref_hold (ns) | 200 | 95 | 112 | 142 | 110 | 69 |
+| transfer_mismatch, 3 sigma (%) | 2 | 8.4 (unmet) | 9.9 (unmet) | 7.5 (unmet) | 7.8 (unmet) | 9.7 (unmet) |
+| transfer_mismatch_50, 3 sigma (%) | 2 | -3.9 (unmet) | -5.1 (unmet) | -3.6 (unmet) | -3.3 (unmet) | -4.2 (unmet) |
+| xres, stretch (ohm) | 20 | 222 | 143 | 235 | 307 | 334 |
 
 ### Model
 
@@ -93,17 +103,17 @@ The model testbench fits the macromodel to block testbenches of the transistors 
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| bandwidth, model (MHz) | 38.6 | 51.9 | 29.6 | 28.8 | 46.9 |
-| bandwidth, transistors in the same run (MHz) | 38.2 | 49.3 | 29.8 | 28.0 | 46.0 |
-| \|model / transistors - 1\| (%) | 1.2 | 5.2 | 0.8 | 2.7 | 2.0 |
+| bandwidth, model (MHz) | 38.5 | 51.8 | 29.5 | 28.7 | 46.8 |
+| bandwidth, transistors in the same run (MHz) | 38.1 | 49.2 | 29.7 | 28.0 | 45.9 |
+| \|model / transistors - 1\| (%) | 1.1 | 5.2 | 0.8 | 2.6 | 2.0 |
 | X resistance at 30 uA (ohm) | 31 | 61 | 43 | 36 | 23 |
 | worst \|iZ/iX - 1\| from 5 to 50 uA (%) | 0.37 | 0.59 | 0.44 | 1.30 | 0.33 |
-| output noise at 1 MHz, model and .noise (nV/sqrt(Hz)) | 39.9, 39.6 | 33.2, 33.7 | 48.1, 47.5 | 49.9, 48.7 | 34.3, 34.5 |
-| output noise from 1 kHz to 100 MHz, model and .noise (uV) | 234, 222 | 222, 209 | 276, 260 | 250, 239 | 201, 191 |
+| output noise at 1 MHz, model and .noise (nV/sqrt(Hz)) | 39.9, 39.6 | 33.1, 33.7 | 48.1, 47.5 | 49.7, 48.6 | 34.3, 34.5 |
+| output noise from 1 kHz to 100 MHz, model and .noise (uV) | 233, 221 | 222, 208 | 275, 260 | 249, 238 | 200, 190 |
 
 The model's dc transfer is the straight line iZ = alpha iX + z_offset fitted from 5 to 50 uA, so its worst error at the ends of the range differs from the transistors' (1.30% against 0.79% at ff_hot).
 
-The schematic offset and transfer_mismatch figures come from `make mismatch SWEEP_OPTIONS=--schematic`, run on the previous revision of the bias and buffer blocks with the same core. The extracted ones were rerun on this revision and moved by up to 0.8% (transfer_mismatch at tt), since changing the buffer's devices changes the mismatch draws of the 50 samples. Blank cells are corners that the row does not name. `signoff run` draws its mismatch samples at tt (aid_off at ss_hot), and `make mismatch` draws the same 50 samples at every corner. The stretch rows gate nothing. The X resistance is measured with Y held only by its 1 kohm source. OUT sits 0.50 V (ff_hot, vy 0.05 V) to 1.10 V (ss_cold, vy 0.5 V) above ground, so the comparator's reference must track the level shift of the buffer. With IREF open, OUT is held at VDD, so the comparator must read VDD as above its reference. The crossings of the specification's ranges that the corners do not hold, and the mismatch at every corner, are kept in *Corner crossings and mismatch*.
+The offset and transfer_mismatch figures come from `make mismatch` (extracted core) and `make mismatch SWEEP_OPTIONS=--schematic`, both run on this revision. Adding devices to the bias and buffer blocks changes the mismatch draws of the 50 samples, so these figures moved by up to 0.9% against the previous revision with the same mirror. The other figures of both tables come from the runs of `make datasheet` on this revision. The rows wakeup_low, from_zero, enable_z and enable_z_device cover the start over the whole input range: enable_z runs with IREF present from the start and arriving 10 or 500 ns after the EN edge, and its lowest Z comes from a late IREF. The X resistance at 5 uA rose against the previous revision (157 to 334 ohm at ff_cold), since the doubled kick still acts near 5 uA where vy is below 0.05 V. Blank cells are corners that the row does not name. `signoff run` draws its mismatch samples at tt (aid_off at ss_hot), and `make mismatch` draws the same 50 samples at every corner. The stretch rows gate nothing. The X resistance is measured with Y held only by its 1 kohm source. OUT sits 0.50 V (ff_hot, vy 0.05 V) to 1.10 V (ss_cold, vy 0.5 V) above ground, so the comparator's reference must track the level shift of the buffer. With IREF open, OUT is held at VDD, so the comparator must read VDD as above its reference. The crossings of the specification's ranges that the corners do not hold, and the mismatch at every corner, are kept in *Corner crossings and mismatch*.
 
 Every row not yet met and every part not yet built stands in `signoff/pending`, which CI prints. The two transfer_mismatch rows are out of reach after three recorded attempts (*Design notes*, Transfer under mismatch) and stay printed as unmet with their best figures.
 
@@ -111,7 +121,7 @@ Every row not yet met and every part not yet built stands in `signoff/pending`, 
 
 ![ccsense_core layout](doc/ccsense_core_layout.png)
 
-The core is one Magic script that places the kit's device generators in rows and joins them with straight metal lanes and straps, 5482 um2 in all. MN1 and MN2 form a common-centroid pair (ABBAABBA) beside MN9, with dummies, in one p-well tied to X inside a deep n-well on VDD. MP3, MP4 and MP6 share a common centroid in one n-well with the other PMOS units, every unit with the same orientation, and dummies close both ends. Each cascode group sits in an n-well tied to its own source, and every well and substrate group is closed by a tap ring. `signoff run signoff/ccsense_core.toml` judges it alone: DRC in the kit's KLayout deck and Magic's rules, LVS in netgen, and the core_transfer row with the bias and buffer schematics around it. The extracted D2 carries 54 fF, Z 16 fF, X 66 fF (with 40 fF of p-well junction) and KICK 48 fF.
+The core is one Magic script that places the kit's device generators in rows and joins them with straight metal lanes and straps, 5482 um2 in all. MN1 and MN2 form a common-centroid pair (ABBAABBA) beside MN9, with dummies, in one p-well tied to X inside a deep n-well on VDD. MP3, MP4 and MP6 share a common centroid in one n-well with the other PMOS units, every unit with the same orientation, and dummies close both ends. Each cascode group sits in an n-well tied to its own source, and every well and substrate group is closed by a tap ring. `signoff run signoff/ccsense_core.toml` judges it alone: DRC in the kit's KLayout deck and Magic's rules, LVS in netgen, and the core_transfer row with the bias and buffer schematics around it. The extracted D2 carries 54 fF, Z 16 fF, X 66 fF (with 40 fF of p-well junction) and KICK 58 fF, in `signoff extract signoff/ccsense_core.toml ccsense_core`.
 
 ## Ports
 
@@ -137,7 +147,7 @@ The top level holds Rx, Rz and the wire-load estimates of its nets. Rx is two Rz
 
 Every target that runs Python first makes the virtual environment build/venv from requirements.txt, when it is missing or older than that file, and puts build/venv/bin first on `PATH`, so the `python3` of signoff's scripts and command testbenches is the project's own. An existing build/venv is kept and only brought up to requirements.txt.
 
-The layout of the core is built from its script into build/layout/ccsense_core.gds, which every simulation of the macro then extracts:
+The layout of the core is built from its script into build/layout/ccsense_core.gds, which every simulation of the macro then extracts. It is redrawn only when layout/ccsense_core.tcl is newer than the GDS:
 
     make layout
 
@@ -163,4 +173,4 @@ The project needs ngspice 45, Magic 8.3, the sky130A PDK under `$PDK_ROOT`, Pyth
 
 ## Documents
 
-The *Datasheet* is the reference for users of the macro: ports, ratings, every figure at every corner from the schematic, the extracted core and the model, the level shift of OUT, power-down, wake-up, the outcome with IREF absent, and the main curves. *Design review* keeps the faults found in the plan, in the first landing and in the slew aid, with the rows and runs that cover them. *Design notes* keep each design failure met so far with its cause and fix, the budgets that are missed, and the recorded attempts at the transfer under mismatch. *Corner crossings and mismatch* and *Linearity and noise of the model* hold the records outside CI. All of them are in doc/. The technique comes from the textbook chapter *CMOS Current Conveyor* (Chapter 5, in Turkish), section 5.1, *CMOS CCII+ circuit*, and the macromodel from its section 5.5, *Modelling non-ideal effects in current conveyors*.
+The *Datasheet* is the reference for users of the macro: ports, ratings, every figure at every corner from the schematic, the extracted core and the model, the level shift of OUT, power-down, wake-up, the start from a light load, the outcome with IREF absent, and the main curves. *Design review* keeps the faults found in the plan, in the first landing, in the slew aid, in the reference detector, in the drawn core and model, and in the light-load start, with the rows and runs that cover them. *Design notes* keep each design failure met so far with its cause and fix, the budgets that are missed, and the recorded attempts at the transfer under mismatch. *Corner crossings and mismatch* and *Linearity and noise of the model* hold the records outside CI. All of them are in doc/. The technique comes from the textbook chapter *CMOS Current Conveyor* (Chapter 5, in Turkish), section 5.1, *CMOS CCII+ circuit*, and the macromodel from its section 5.5, *Modelling non-ideal effects in current conveyors*.
