@@ -73,14 +73,14 @@ XMN14C VCP Q VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 p
 * that is a few uA and VCP would take up to 700 ns, holding MP4 and MP6 off. During the
 * one-shot VCP is tied to Q, so the sink diodes and the replica meet within 10 ns near the
 * working level, and Q is already charged when the replica takes over.
-XMN35 VCP START Q VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ l=1 slows the tie enough that MP6C pulls Z under 20 mV
+XMN35 VCP START Q VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ l=1 slows the tie, so MP6C's gate pulls Z down by less than 20 mV
 XMN15 VCP NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 0.2 to 0.4 uA floor from nb
 
 * start-up kick
 * The kick holds the core near 1.5 uA while Y rests at 0 V, so a step to 0.05 V starts from there.
 * Long floor devices stay at w=0.5 or wider. The kit's w=0.42 l=20 bin sinks about 0.9 mA at ss_hot,
 * and two long devices in series stop the ss operating point from converging.
-XMN17 K NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ floor, twice the old one; the kick has faded before vy reaches 0.05 V at every corner
+XMN17 K NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ floor, 0.4 to 0.8 uA; the kick has faded before vy reaches 0.05 V at every corner
 XMP18 K K VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regular vt, off leakage far below 10 nA
 XMP19 KICK K VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gain of two, the vy = 0.01 loop stays flat at every corner
 
