@@ -1,5 +1,7 @@
 ccsense z and the devices on z at enable
 .include spice/ccsense.spice
+.include benches/codes.inc
+.param gain=1 trim=292
 
 vsupply vsupply_src 0 {vdd}
 rsupply vsupply_src vdd 0.5
@@ -10,7 +12,7 @@ iref 0 iref pwl(0 0 {tiref} 0 {tiref+10n} 10u)
 vysrc ysrc 0 {vy}
 rysrc ysrc y 1k
 cload out 0 1p
-xdut vdd 0 en iref y out ccsense
+xdut vdd 0 en iref y out g0 g1 t0 t1 t2 t3 t4 t5 t6 t7 t8 ccsense
 
 .control
 * every terminal of mp6c, the follower and its cascode

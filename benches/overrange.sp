@@ -1,5 +1,7 @@
 ccsense recovery after y is held at the supply
 .include spice/ccsense.spice
+.include benches/codes.inc
+.param gain=1 trim=292
 
 * no row sets vy for this bench
 .param vy = 0.3
@@ -12,7 +14,7 @@ iref 0 iref 10u
 vysrc ysrc 0 pwl(0 {vy} 1000n {vy} 1010n {vdd} 2010n {vdd} 2020n {vy})
 rysrc ysrc y 1k
 cload out 0 1p
-xdut vdd 0 en iref y out ccsense
+xdut vdd 0 en iref y out g0 g1 t0 t1 t2 t3 t4 t5 t6 t7 t8 ccsense
 
 .control
 save v(ysrc) v(y) v(out) i(vysrc) @r.xdut.xrz.rbody[i]

@@ -1,5 +1,7 @@
 ccsense start-up after a slow supply ramp with en high
 .include spice/ccsense.spice
+.include benches/codes.inc
+.param gain=1 trim=292
 
 vsupply vsupply_src 0 pwl(0 0 10u {vdd})
 rsupply vsupply_src vdd 0.5
@@ -8,7 +10,7 @@ iref 0 iref 10u
 vysrc ysrc 0 {vy}
 rysrc ysrc y 1k
 cload out 0 1p
-xdut vdd 0 en iref y out ccsense
+xdut vdd 0 en iref y out g0 g1 t0 t1 t2 t3 t4 t5 t6 t7 t8 ccsense
 
 .control
 save v(y) v(xdut.x)

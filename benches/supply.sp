@@ -1,5 +1,7 @@
 ccsense supply rejection, vdd pin to out and z
 .include spice/ccsense.spice
+.include benches/codes.inc
+.param gain=1 trim=292
 * no row sets vy for this bench, so the deck holds its own, which --at still overrides
 .param vy = 0.3
 
@@ -11,7 +13,7 @@ iref 0 iref 10u
 vysrc ysrc 0 dc {vy} ac 0
 rysrc ysrc y 1k
 cload out 0 1p
-xdut vdd 0 en iref y out ccsense
+xdut vdd 0 en iref y out g0 g1 t0 t1 t2 t3 t4 t5 t6 t7 t8 ccsense
 
 .control
 save v(vdd) v(out) v(xdut.z)

@@ -587,6 +587,138 @@ def bench_xres(path):
     return {"rx_ohm": low_frequency, "rx_20mhz_ohm": high_frequency}
 
 
+# gain code
+
+def gain_code(vdd, g0, g1, name):
+    """Gain code set by the levels of the code pins, each of which must sit at one rail throughout."""
+    vdd = np.asarray(vdd, dtype=float)
+    if len(vdd) == 0 or np.any(vdd <= 0):
+        raise MeasureError(f"{name}: no supply level to read the code pins against")
+    code = 0
+    for weight, (pin, level) in enumerate((("g0", g0), ("g1", g1))):
+        share = np.asarray(level, dtype=float) / vdd
+        if np.all(share < 0.1):
+            continue
+        if np.all(share > 0.9):
+            code += 2**weight
+            continue
+        raise MeasureError(
+            f"{name}: code pin {pin} moves from {share.min():.2f} to {share.max():.2f} of VDD, not at one rail"
+        )
+    return code
+
+
+def gain_of_code(code):
+    return (code + 1) / 2
+
+
+def bench_gain(path, low=5e-6, high=50e-6):
+    """Transfer error against the gain that the code pins select, and the current into Y."""
+    data = read_table(path, ["vy", "ix", "iz", "iy", "vdd", "g0", "g1"])
+    ix = data["ix"]
+    code = gain_code(data["vdd"], data["g0"], data["g1"], "gain")
+    kg = gain_of_code(code)
+    error, at_low, at_high = transfer_errors(ix, data["iz"] / kg, low, high)
+    iy_share = 100 * data["iy"] / np.where(ix == 0, np.nan, ix)
+    return {
+        "error_pct": error,
+        "err5_pct": at_low,
+        "err50_pct": at_high,
+        "iy_pct": worst_over_range(ix, iy_share, low, high, "y_current")[0],
+        "code": code,
+        "kg": kg,
+    }
+
+
+def bench_bandwidth_gain(path):
+    data = read_table(path, ["frequency", "hout", "hz"])
+    return {
+        "f3db_mhz": f3db(data["frequency"], data["hout"]) / 1e6,
+        "f3db_z_mhz": f3db(data["frequency"], data["hz"]) / 1e6,
+        "gain_lf": float(data["hout"][0]),
+    }
+
+
+def code_edge(t, vdd, g0, g1, ramp, name):
+    """Time of the code step, the first crossing of half VDD by a code pin.
+
+    Each pin may cross once, and every crossing must fall within ``ramp`` of the first, so a
+    code that passes through a third value on its way reads as one step.
+    """
+    threshold = 0.5 * float(np.max(vdd))
+    crossings = []
+    for pin, level in (("g0", g0), ("g1", g1)):
+        edges = rising_edges(t, level, threshold) + rising_edges(t, -level, -threshold)
+        if len(edges) > 1:
+            raise MeasureError(f"{name}: code pin {pin} crosses half VDD {len(edges)} times")
+        crossings += edges
+    if not crossings:
+        raise MeasureError(f"{name}: the gain code never changes")
+    if max(crossings) - min(crossings) > ramp:
+        raise MeasureError(f"{name}: code pins cross {(max(crossings) - min(crossings)) * 1e9:.1f} ns apart")
+    return min(crossings), max(crossings)
+
+
+def y_step(t, source, name):
+    """Time of the single upward step of the Y source, or None when it holds one level."""
+    low, high = float(np.min(source)), float(np.max(source))
+    if high - low < 0.01:
+        return None
+    threshold = 0.5 * (low + high)
+    rises = rising_edges(t, source, threshold)
+    falls = rising_edges(t, -source, -threshold)
+    if len(rises) != 1 or falls:
+        raise MeasureError(f"{name}: {len(rises)} Y edges up and {len(falls)} down, wanted one up or none")
+    return rises[0]
+
+
+def bench_gain_step(path, ramp=20e-9, before=50e-9, late=100e-9):
+    """Settling of the Z current after the gain code steps, with Y stepping at the same edge or held.
+
+    The codes before and after come from the code pins. The final value of iZ is the mean of
+    the end of the record, which must have settled.
+    """
+    data = read_table(path, ["time", "en", "vdd", "vsrc", "g0", "g1", "ix", "iz"])
+    t = data["time"]
+    enabled = enable_edge(t, data["en"], data["vdd"], "gain_step")
+    first, last = code_edge(t, data["vdd"], data["g0"], data["g1"], ramp, "gain_step")
+    if first - before <= enabled:
+        raise MeasureError(f"gain_step: code steps {(first - enabled) * 1e9:.0f} ns after the enable edge")
+
+    prior = (t >= enabled) & (t < first - ramp)
+    after = t > last + ramp
+    pins = [data[name] for name in ("vdd", "g0", "g1")]
+    code_from = gain_code(*[pin[prior] for pin in pins], "gain_step")
+    code_to = gain_code(*[pin[after] for pin in pins], "gain_step")
+
+    iz = data["iz"]
+    settle = settle_time(t, iz, first)
+    coarse = settle_time(t, iz, first, tolerance=0.1)
+    final_iz = final_value(t, iz, first, 0.1, "gain_step")[1]
+    final_ix = final_value(t, data["ix"], first, 0.1, "gain_step")[1]
+    start_iz = window_mean(t, iz, first - before, first)
+    direction = 1.0 if final_iz >= start_iz else -1.0
+    beyond = float(np.max(direction * (iz[t >= first] - final_iz))) / abs(final_iz)
+
+    figures = {
+        "settle_ns": settle * 1e9,
+        "settle_10pct_ns": coarse * 1e9,
+        "ix_settle_ns": settle_time(t, data["ix"], first) * 1e9,
+        "code_from": code_from,
+        "code_to": code_to,
+        "iz_before_ua": start_iz * 1e6,
+        "iz_final_ua": final_iz * 1e6,
+        "iz_off_pct_100ns": 100 * (value_at(t, iz, first + late) / final_iz - 1),
+        "overshoot_pct": max(0.0, 100 * beyond),
+        "kg_error_pct": 100 * (final_iz / (gain_of_code(code_to) * final_ix) - 1),
+        "enabled_ns": (first - enabled) * 1e9,
+    }
+    step = y_step(t, data["vsrc"], "gain_step")
+    if step is not None:
+        figures["y_step_ns"] = (step - first) * 1e9
+    return figures
+
+
 READERS = {
     "transfer": bench_transfer,
     "transfer_mismatch": bench_transfer,
@@ -605,6 +737,9 @@ READERS = {
     "xres": bench_xres,
     "supply": bench_supply_rejection,
     "noref": bench_noref,
+    "gain": bench_gain,
+    "bandwidth_gain": bench_bandwidth_gain,
+    "gain_step": bench_gain_step,
 }
 
 

@@ -324,6 +324,65 @@ Recovery on the extracted core
    carries 48 fF of wiring, which the slew aid must charge, and the
    difference was not traced further. The row holds at every corner.
 
+Gain and trim
+-------------
+
+The figures below come from reduced decks of the macro on the kit's models
+(schematic, tt unless named), run while each form was tried.
+
+Gate switches on every group
+   The first form built kG from four groups of two Z units, three of them
+   switched by a transmission gate of W = 0.5 um between D2 and the units'
+   gates. The bandwidth at vy 0.3 V fell from 35.5 to 9.4 MHz at the default
+   code and to 7.2 MHz at kG 2, since each switch and the 150 fF of its
+   units' gates formed a pole below the D2 pole. With larger lvt gates
+   (a two-half switch, below) the default code still lost 13 to 24% over
+   the corners, and even an ideal switch left the default code 8% short,
+   from the switches' own capacitance on D2. The four units of the default
+   code now sit on D2 with no switch, and kG 0.5 steers two of them to VSS
+   through a pair of dump cascodes, so only kG 1.5 and 2 switch gates.
+
+Leakage of an open gate switch
+   A single lvt switch whose off side sits at VDD leaks into D2 at Vgs = 0:
+   2 uA for W = 10 um, L = 0.35 um, and 37 nA at L = 1 um, at ff_hot, which
+   would take 0.7% or more of iZ at 5 uA. Regular-Vt switches cannot pass D2
+   at ss_cold (0.78 V at 60 uA). Each gate switch is now two lvt halves
+   whose middle is tied to R1 when open, so the half on D2 sees its gate
+   0.3 V or more above both its terminals. The other half's leakage goes
+   into R1 and moves VCP by a few millivolts.
+
+Power-down current with the gain and trim
+   The first cut drew 2.37 uA at ff_hot in power-down against 1.04 uA
+   before. The code logic at L = 0.15 um leaked about 50 to 130 nA a gate,
+   the off groups' cascodes leaked into Z with their sources held at VDD,
+   and the dump cascodes leaked from VDD to VSS. The logic is now at
+   L = 0.5 um, an off group floats between two off devices in power-down
+   (its tie to R1 and its hold to VDD are each gated), and the dump returns
+   through a switch that opens in power-down. The macro draws 1.16 uA at
+   the default code and 1.39 uA at kG 2 (ff_hot, schematic).
+
+Gain step pumping VCP and D2
+   With the gain code stepped at the pins, kG 0.5 to 2 with Y leaving a
+   rest at 0 V for 0.05 V settled in 251 ns at ss_cold and 233 ns at
+   ss_hot (``gain_step``, schematic). The off groups' cascode gates, held at
+   VDD, lifted VCP from 0.44 to about 1.0 V when they joined it, which
+   starved every cascode on VCP, MP4C among them, and the replica sink,
+   which runs at a few uA here, took about 150 ns to pull VCP back. The
+   units' gates, held at VDD too, lifted D2 by 70 to 150 mV. A change of the
+   gain code now fires the kick and the tie of VCP to Q, as the one-shot
+   does at enable.
+
+Re-firing the whole one-shot
+   Re-arming the enable one-shot's timer on a code change (40 ns of kick and
+   tie) brought ss_cold to 193 ns but left ss_hot at 230 ns, since 20 uA
+   into G for 40 ns at 5 uA overshot iZ by about 200%. Ideal pulses showed
+   that the tie needs to be long and the kick short: a 15 ns kick gave 50 to
+   145 ns, a 10 ns kick 137 ns at ss_hot. The bias block now compares each
+   code pin with a copy of itself delayed by a slow inverter, and fires the
+   kick and the tie for about 15 ns on every edge, apart from the timer. The
+   nine cases settle in 38 to 181 ns over the five corners (ss_hot with Y
+   held at 0.05 V worst).
+
 Budgets missed
 --------------
 

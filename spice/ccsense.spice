@@ -2,10 +2,10 @@
 .include ccsense_core.spice
 .include ccsense_buffer.spice
 
-.subckt ccsense VDD VSS EN IREF Y OUT
+.subckt ccsense VDD VSS EN IREF Y OUT G0 G1 T0 T1 T2 T3 T4 T5 T6 T7 T8
 
-xbias VDD VSS EN IREF nb pb eni enb kick start ccsense_bias
-xcore VDD VSS Y x z nb eni enb kick start ccsense_core
+xbias VDD VSS EN IREF nb pb eni enb kick start G0 G1 ccsense_bias
+xcore VDD VSS Y x z nb eni enb kick start G0 G1 T0 T1 T2 T3 T4 T5 T6 T7 T8 ccsense_core
 xbuffer VDD VSS z OUT pb enb ccsense_buffer
 
 * rx is two rz units in series so that rz/rx holds over process and temperature

@@ -1,4 +1,4 @@
-.subckt ccsense_bias VDD VSS EN IREF NB PB ENI ENB KICK START
+.subckt ccsense_bias VDD VSS EN IREF NB PB ENI ENB KICK START G0 G1
 
 * enable buffers
 XENBP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ edge under 0.5 ns into 50 fF plus the eni stage
@@ -51,11 +51,45 @@ XDONEN DONE TIMER VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 
 XBUSYP BUSY DONE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 XBUSYN BUSY DONE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
 
+* gain change detector
+* A change of the gain code pumps charge from the switched gates onto D2 and VCP. Every edge of G0
+* or G1 therefore fires the kick and the tie for about 15 ns, while the pin differs from a delayed
+* copy of itself. The 40 ns of the enable one-shot overshoots iZ by up to 200% at 5 uA.
+XG0BP G0B G0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.42 ps=2.42 $ l=0.5 for leakage in power-down, like all the code logic
+XG0BN G0B G0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XG0SP G0S G0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slow inverter, its delay is the pulse
+XG0SN G0S G0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XG0SC VSS G0S VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 40 fF
+XG0DP G0D G0S VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.42 ps=2.42
+XG0DN G0D G0S VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XG0MN1 G0D G0 SAME0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same is high while the pin equals its delayed copy
+XG0MP1 G0D G0B SAME0 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.42 ps=2.42
+XG0MN2 G0S G0B SAME0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XG0MP2 G0S G0 SAME0 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.42 ps=2.42
+XG1BP G1B G1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.42 ps=2.42
+XG1BN G1B G1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XG1SP G1S G1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XG1SN G1S G1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XG1SC VSS G1S VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG1DP G1D G1S VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.42 ps=2.42
+XG1DN G1D G1S VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XG1MN1 G1D G1 SAME1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XG1MP1 G1D G1B SAME1 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.42 ps=2.42
+XG1MN2 G1S G1B SAME1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XG1MP2 G1S G1 SAME1 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.42 ps=2.42
+
+XCHANGEP1 CHANGE SAME0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.42 ps=2.42 $ nand, high while either pin has changed
+XCHANGEP2 CHANGE SAME1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.42 ps=2.42
+XCHANGEN1 CHANGE SAME0 CHANGE_STACK VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.42 ps=2.42
+XCHANGEN2 CHANGE_STACK SAME1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.42 ps=2.42
+
 * pulse gate
 XPULSEBP1 PULSEB ENI VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-XPULSEBP2 PULSEB BUSY VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+XPULSEBP2 PULSEB BUSY PULSEB_CHANGE VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 XPULSEBN1 PULSEB ENI PULSEB_STACK VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ doubled for the series pair
 XPULSEBN2 PULSEB_STACK BUSY VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ doubled for the series pair
+XPULSEBN3 PULSEB_STACK CHANGE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a gain change fires it too
+XPULSEBP3 PULSEB_CHANGE CHANGE VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ doubled for the series pair
 XPULSEP START PULSEB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in power-down, l=0.35 for leakage
 XPULSEN START PULSEB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
 

@@ -893,3 +893,311 @@ def test_enable_z_command_fails_on_bad_input(tmp_path):
     table = tmp_path / "enable_z_garbled.dat"
     write_enable_z(table, enable_z_record())
     assert_garbled_table_fails("enable_z", table, 2000, "z_min_v", tmp_path / "second")
+
+
+# gain code
+
+GAIN_COLUMNS = ["vy", "ix", "iz", "iy", "vdd", "g0", "g1"]
+
+
+def code_pins(code, vdd=1.8, count=1):
+    return [np.full(count, vdd * ((code >> bit) & 1), dtype=float) for bit in (0, 1)]
+
+
+def gain_record(code, kg=None, error_low=0.0, error_high=0.0, iy_low=0.01, iy_high=0.01, vdd=1.8):
+    ix = np.linspace(0, 75e-6, 151)
+    if kg is None:
+        kg = (code + 1) / 2
+    error = np.interp(ix, [5e-6, 50e-6], [error_low, error_high])
+    share = np.interp(ix, [5e-6, 50e-6], [iy_low, iy_high])
+    g0, g1 = code_pins(code, vdd, len(ix))
+    return [ix * 1e4, ix, kg * ix * (1 + error), share * ix, np.full_like(ix, vdd), g0, g1]
+
+
+def write_gain(path, **options):
+    write_table(path, GAIN_COLUMNS, gain_record(**options))
+
+
+@pytest.mark.parametrize("code", [0, 1, 2, 3])
+def test_gain_error_against_the_code_on_the_pins(code, tmp_path):
+    table = tmp_path / "gain.dat"
+    write_gain(table, code=code, error_low=0.01, error_high=0.01)
+    figures = measure.bench_gain(str(table))
+    assert figures["code"] == code
+    assert figures["kg"] == (code + 1) / 2
+    assert figures["error_pct"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["err50_pct"] == pytest.approx(1.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("code, kg, error", [(3, 1.0, -50.0), (0, 1.0, 100.0), (1, 1.5, 50.0), (2, 1.0, -33.33)])
+def test_gain_of_another_code_reads_as_error(code, kg, error, tmp_path):
+    table = tmp_path / "gain.dat"
+    write_gain(table, code=code, kg=kg)
+    figures = measure.bench_gain(str(table))
+    assert figures["err5_pct"] == pytest.approx(error, abs=0.01)
+
+
+@pytest.mark.parametrize("low, high", [(0.01, -0.03), (-0.03, 0.01)])
+def test_gain_worst_error_in_both_orders(low, high, tmp_path):
+    table = tmp_path / "gain.dat"
+    write_gain(table, code=2, error_low=low, error_high=high)
+    figures = measure.bench_gain(str(table))
+    assert figures["error_pct"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["err5_pct"] == pytest.approx(100 * low, abs=1e-6)
+    assert figures["err50_pct"] == pytest.approx(100 * high, abs=1e-6)
+
+
+@pytest.mark.parametrize("low, high", [(0.02, 0.045), (0.045, 0.02), (-0.045, 0.02)])
+def test_gain_y_current_worst_in_both_orders(low, high, tmp_path):
+    table = tmp_path / "gain.dat"
+    write_gain(table, code=1, iy_low=low, iy_high=high)
+    assert measure.bench_gain(str(table))["iy_pct"] == pytest.approx(4.5, abs=1e-6)
+
+
+def test_gain_y_current_outside_the_range_is_ignored(tmp_path):
+    record = gain_record(code=1)
+    ix = record[1]
+    record[3] = np.where(ix > 55e-6, 0.5 * ix, 0.01 * ix)
+    table = tmp_path / "gain.dat"
+    write_table(table, GAIN_COLUMNS, record)
+    assert measure.bench_gain(str(table))["iy_pct"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_gain_code_pin_at_mid_rail_fails(tmp_path):
+    record = gain_record(code=1)
+    record[5] = np.full_like(record[5], 0.9)
+    table = tmp_path / "gain.dat"
+    write_table(table, GAIN_COLUMNS, record)
+    with pytest.raises(MeasureError, match="g0 .* not at one rail"):
+        measure.bench_gain(str(table))
+
+
+def test_gain_without_code_pins_fails(tmp_path):
+    table = tmp_path / "gain.dat"
+    write_table(table, GAIN_COLUMNS[:-1], gain_record(code=1)[:-1])
+    with pytest.raises(MeasureError, match="missing columns"):
+        measure.bench_gain(str(table))
+
+
+def test_gain_command(tmp_path):
+    table = tmp_path / "gain_good.dat"
+    write_gain(table, code=3, error_low=-0.012, iy_high=0.03)
+    result = run_measure("gain", str(table), tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["error_pct"]) == pytest.approx(1.2, abs=1e-4)
+    assert float(figures["iy_pct"]) == pytest.approx(3.0, abs=1e-4)
+    assert float(figures["kg"]) == 2.0
+
+
+def test_gain_command_fails_on_bad_input(tmp_path):
+    assert run_measure("gain", None, tmp_path).returncode != 0
+    table = tmp_path / "gain_garbled.dat"
+    write_gain(table, code=0)
+    assert_garbled_table_fails("gain", table, 60, "error_pct", tmp_path / "second")
+
+
+# bandwidth at each gain code
+
+def test_bandwidth_gain_figures_follow_their_columns(tmp_path):
+    freq, hout = single_pole(24e6)
+    hz = 2 * single_pole(45e6)[1]
+    table = tmp_path / "bandwidth_gain.dat"
+    write_table(table, ["frequency", "hz", "hout"], [freq, hz, hout])
+    figures = measure.bench_bandwidth_gain(str(table))
+    assert figures["f3db_mhz"] == pytest.approx(24, rel=0.01)
+    assert figures["f3db_z_mhz"] == pytest.approx(45, rel=0.01)
+    assert figures["gain_lf"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_bandwidth_gain_without_z_fails(tmp_path):
+    freq, hout = single_pole(24e6)
+    table = tmp_path / "bandwidth_gain.dat"
+    write_table(table, ["frequency", "hout"], [freq, hout])
+    with pytest.raises(MeasureError, match="missing columns"):
+        measure.bench_bandwidth_gain(str(table))
+
+
+def test_bandwidth_gain_command(tmp_path):
+    freq, hout = single_pole(24e6)
+    table = tmp_path / "bandwidth_gain_good.dat"
+    write_table(table, ["frequency", "hout", "hz"], [freq, hout, single_pole(45e6)[1]])
+    result = run_measure("bandwidth_gain", str(table), tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["f3db_mhz"]) == pytest.approx(24, rel=0.01)
+
+
+def test_bandwidth_gain_command_fails_on_bad_input(tmp_path):
+    assert run_measure("bandwidth_gain", None, tmp_path).returncode != 0
+    freq, hout = single_pole(24e6)
+    table = tmp_path / "bandwidth_gain_garbled.dat"
+    write_table(table, ["frequency", "hout", "hz"], [freq, hout, hout])
+    assert_garbled_table_fails("bandwidth_gain", table, 100, "f3db_mhz", tmp_path / "second")
+
+
+# step of the gain code
+
+GAIN_STEP_COLUMNS = ["time", "en", "vdd", "vsrc", "g0", "g1", "ix", "iz"]
+
+
+def ramp_between(t, start, width, before, after):
+    return before + (after - before) * np.clip((t - start) / width, 0, 1)
+
+
+def gain_step_record(code_from=0, code_to=3, tau=20e-9, edge=1100e-9, vy=(0.0, 0.05), kick=1.5e-6,
+                     skew=(0.0, 0.0), bump=0.0, end=5.1e-6):
+    t = np.arange(0, end, 0.5e-9)
+    vdd = 1.8
+    en = ramp_between(t, 100e-9, 1e-9, 0.0, vdd)
+    pins = []
+    for bit, delay in zip((0, 1), skew):
+        before, after = (vdd * ((code >> bit) & 1) for code in (code_from, code_to))
+        pins.append(ramp_between(t, edge + delay, 3e-9, before, after))
+    source = ramp_between(t, edge, 5e-9, *vy)
+
+    ix_start = max(vy[0] / 1e4, kick)
+    ix_final = vy[1] / 1e4
+    iz_start = (code_from + 1) / 2 * ix_start
+    iz_final = (code_to + 1) / 2 * ix_final
+    crossing = edge + 1.5e-9
+    settling = np.exp(-np.clip(t - crossing, 0, None) / tau)
+    ix = np.where(t < crossing, ix_start, ix_final + (ix_start - ix_final) * settling)
+    iz = np.where(t < crossing, iz_start, iz_final + (iz_start - iz_final) * settling)
+    iz = iz + bump * iz_final * pulse(t, crossing + 300e-9, 1.0, 20e-9)
+    return [t, en, np.full_like(t, vdd), source, pins[0], pins[1], ix, iz]
+
+
+def write_gain_step(path, **options):
+    write_table(path, GAIN_STEP_COLUMNS, gain_step_record(**options))
+
+
+def gain_step_figures(tmp_path, **options):
+    table = tmp_path / "gain_step.dat"
+    write_gain_step(table, **options)
+    return measure.bench_gain_step(str(table))
+
+
+@pytest.mark.parametrize("tau", [10e-9, 20e-9])
+@pytest.mark.parametrize("code_from, code_to, vy", [
+    (0, 3, (0.05, 0.05)), (3, 0, (0.05, 0.05)), (1, 3, (0.05, 0.05)),
+])
+def test_gain_step_with_y_held_counts_from_the_code_edge(tau, code_from, code_to, vy, tmp_path):
+    figures = gain_step_figures(tmp_path, code_from=code_from, code_to=code_to, tau=tau, vy=vy)
+    kg_from, kg_to = (code_from + 1) / 2, (code_to + 1) / 2
+    expected = tau * math.log(100 * abs(kg_from / kg_to - 1))
+    assert figures["settle_ns"] == pytest.approx(expected * 1e9, rel=0.02)
+    assert (figures["code_from"], figures["code_to"]) == (code_from, code_to)
+    assert figures["iz_before_ua"] == pytest.approx(5 * kg_from, rel=1e-6)
+    assert figures["iz_final_ua"] == pytest.approx(5 * kg_to, rel=1e-6)
+    assert figures["kg_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["enabled_ns"] == pytest.approx(1001.0, abs=0.5)
+    assert "y_step_ns" not in figures
+
+
+@pytest.mark.parametrize("vy", [(0.0, 0.05), (0.0, 0.3)])
+def test_gain_step_with_y_stepping_at_the_same_edge(vy, tmp_path):
+    figures = gain_step_figures(tmp_path, code_from=3, code_to=0, vy=vy)
+    start, final = 2 * 1.5e-6, 0.5 * vy[1] / 1e4
+    expected = 20e-9 * math.log(100 * abs(start / final - 1))
+    assert figures["settle_ns"] == pytest.approx(expected * 1e9, rel=0.02)
+    assert figures["ix_settle_ns"] == pytest.approx(20 * math.log(100 * abs(1.5e-6 / (vy[1] / 1e4) - 1)), rel=0.02)
+    assert figures["y_step_ns"] == pytest.approx(1.0, abs=0.3)
+    assert figures["iz_off_pct_100ns"] == pytest.approx(100 * (start / final - 1) * math.exp(-5), rel=0.02)
+
+
+def test_gain_step_coarse_settling(tmp_path):
+    figures = gain_step_figures(tmp_path, code_from=0, code_to=3, vy=(0.05, 0.05))
+    assert figures["settle_10pct_ns"] == pytest.approx(20 * math.log(10 * 0.75), rel=0.02)
+
+
+@pytest.mark.parametrize("code_from, code_to", [(0, 3), (3, 0)])
+@pytest.mark.parametrize("bump", [0.05, -0.05])
+def test_gain_step_overshoot_in_the_direction_of_the_step(code_from, code_to, bump, tmp_path):
+    figures = gain_step_figures(tmp_path, code_from=code_from, code_to=code_to, vy=(0.05, 0.05), bump=bump)
+    rising = code_to > code_from
+    expected = 5.0 if rising == (bump > 0) else 0.0
+    assert figures["overshoot_pct"] == pytest.approx(expected, abs=0.05)
+    assert figures["settle_ns"] == pytest.approx(300 + 20 * math.sqrt(math.log(5)), rel=0.02)
+
+
+def test_gain_step_reads_the_gain_reached(tmp_path):
+    t, en, vdd, source, g0, g1, ix, iz = gain_step_record(code_from=1, code_to=3, vy=(0.05, 0.05))
+    table = tmp_path / "gain_step.dat"
+    write_table(table, GAIN_STEP_COLUMNS, [t, en, vdd, source, g0, g1, ix, 0.75 * iz])
+    assert measure.bench_gain_step(str(table))["kg_error_pct"] == pytest.approx(-25.0, abs=1e-6)
+
+
+def test_gain_step_counts_from_the_first_pin(tmp_path):
+    early = gain_step_figures(tmp_path, skew=(0.0, 8e-9), vy=(0.05, 0.05))
+    late = gain_step_figures(tmp_path, skew=(8e-9, 0.0), vy=(0.05, 0.05))
+    assert early["settle_ns"] == pytest.approx(late["settle_ns"], abs=0.1)
+    assert early["settle_ns"] == pytest.approx(20 * math.log(75), rel=0.02)
+
+
+def test_gain_step_pins_far_apart_fail(tmp_path):
+    with pytest.raises(MeasureError, match="cross .* apart"):
+        gain_step_figures(tmp_path, skew=(0.0, 200e-9))
+
+
+def test_gain_step_without_a_code_change_fails(tmp_path):
+    with pytest.raises(MeasureError, match="never changes"):
+        gain_step_figures(tmp_path, code_from=2, code_to=2)
+
+
+def test_gain_step_pin_crossing_twice_fails(tmp_path):
+    record = gain_step_record()
+    t = record[0]
+    record[4] = np.where((t > 2000e-9) & (t < 2010e-9), 0.0, record[4])
+    table = tmp_path / "gain_step.dat"
+    write_table(table, GAIN_STEP_COLUMNS, record)
+    with pytest.raises(MeasureError, match="g0 crosses half VDD 3 times"):
+        measure.bench_gain_step(str(table))
+
+
+def test_gain_step_pin_left_at_mid_rail_fails(tmp_path):
+    record = gain_step_record(code_from=1, code_to=3)
+    record[4] = np.full_like(record[4], 1.2)
+    table = tmp_path / "gain_step.dat"
+    write_table(table, GAIN_STEP_COLUMNS, record)
+    with pytest.raises(MeasureError, match="g0 .* not at one rail"):
+        measure.bench_gain_step(str(table))
+
+
+def test_gain_step_before_the_enable_edge_fails(tmp_path):
+    with pytest.raises(MeasureError, match="after the enable edge"):
+        gain_step_figures(tmp_path, edge=120e-9)
+
+
+def test_gain_step_with_y_falling_fails(tmp_path):
+    with pytest.raises(MeasureError, match="0 Y edges up and 1 down"):
+        gain_step_figures(tmp_path, vy=(0.3, 0.05))
+
+
+def test_gain_step_still_moving_fails(tmp_path):
+    with pytest.raises(MeasureError, match="still moving"):
+        gain_step_figures(tmp_path, tau=3e-6, vy=(0.05, 0.05))
+
+
+def test_gain_step_missing_column_fails(tmp_path):
+    table = tmp_path / "gain_step.dat"
+    write_table(table, GAIN_STEP_COLUMNS[:-2] + ["iz"], gain_step_record()[:-2] + [gain_step_record()[-1]])
+    with pytest.raises(MeasureError, match="missing columns"):
+        measure.bench_gain_step(str(table))
+
+
+def test_gain_step_command(tmp_path):
+    table = tmp_path / "gain_step_good.dat"
+    write_gain_step(table, code_from=1, code_to=3, tau=10e-9, vy=(0.05, 0.05))
+    result = run_measure("gain_step", str(table), tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["settle_ns"]) == pytest.approx(10 * math.log(50), rel=0.02)
+    assert float(figures["code_to"]) == 3
+
+
+def test_gain_step_command_fails_on_bad_input(tmp_path):
+    assert run_measure("gain_step", None, tmp_path).returncode != 0
+    table = tmp_path / "gain_step_garbled.dat"
+    write_gain_step(table)
+    assert_garbled_table_fails("gain_step", table, 2500, "settle_ns", tmp_path / "second")

@@ -2,6 +2,8 @@ ccsense model, port impedances and gains of the blocks at vy
 .include spice/ccsense_bias.spice
 .include spice/ccsense_core.spice
 .include spice/ccsense_buffer.spice
+.include benches/codes.inc
+.param gain=1 trim=292
 
 vsupply vsupply_src 0 {vdd}
 rsupply vsupply_src vdd 0.5
@@ -12,8 +14,8 @@ vysrc ysrc 0 dc {vy} ac 0
 rysrc ysrc y 1k
 cload out 0 1p
 
-xbias vdd 0 en iref nb pb eni enb kick start ccsense_bias
-xcore vdd 0 ycore xcore zcore nb eni enb kick start ccsense_core
+xbias vdd 0 en iref nb pb eni enb kick start g0 g1 ccsense_bias
+xcore vdd 0 ycore xcore zcore nb eni enb kick start g0 g1 t0 t1 t2 t3 t4 t5 t6 t7 t8 ccsense_core
 xbuffer vdd 0 zbuffer out pb enb ccsense_buffer
 xrx1 x xmid 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
 xrx2 xmid 0 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
