@@ -8,7 +8,7 @@ rsupply vsupply_src vdd 0.5
 ven en_src 0 {vdd}
 ren en_src en 1k
 iref 0 iref 10u
-vysrc ysrc 0 dc 0.3 ac 1
+vysrc ysrc 0 dc {vy} ac 1
 rysrc ysrc y 1k
 cload out 0 1p
 xdut vdd 0 en iref y out g0 g1 t0 t1 t2 t3 t4 t5 t6 t7 t8 ccsense

@@ -199,8 +199,8 @@ set devices {
     MP16     pfet_01v8_lvt    5    1.6  diode        46.7    diode        K     D2    VDD
     PD1      pfet_01v8_lvt    10   1.6  diode        49.7    diode        VDD   VDD   VDD
 
-    XSPLIT0  nfet_01v8        0.42 2    split        54.6    split        DK0   ENI   CS
-    XTBN0    nfet_01v8        0.42 0.5  split        56.9    split        TB0   T0    VSS
+    XSPLIT0  nfet_01v8        0.42 3    split        54.4    split        DK0   ENI   CS
+    XTBN0    nfet_01v8        0.42 0.5  split        57.1    split        TB0   T0    VSS
     XSPLIT1  nfet_01v8        0.84 2    split        59.2    split        DK1   ENI   CS
     XTBN1    nfet_01v8        0.42 0.5  split        61.5    split        TB1   T1    VSS
     XSPLIT2  nfet_01v8        1.26 2    split        63.8    split        DK2   ENI   CS

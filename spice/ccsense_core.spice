@@ -137,7 +137,7 @@ XRTD VDD NWD VSS sky130_fd_pr__res_high_po w=0.69 l=20.5
 XTAIL CS NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=4 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ it = 3.25 uA, a range near +-13% at 5 uA
 * Splitters share gate and source, so each carries its width's share of IT in any region.
 * Widths follow the Fibonacci series (radix 1.62), so mismatch folds the code but leaves no gap.
-XSPLIT0 DK0 ENI CS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one weight unit, 1/142 of it
+XSPLIT0 DK0 ENI CS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one weight unit; l=3 against the narrow-width gain of a 0.42 um device, which made it 1.45 units
 XSPLIT1 DK1 ENI CS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XSPLIT2 DK2 ENI CS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=2 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XSPLIT3 DK3 ENI CS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=2 ad=0.609 as=0.609 pd=4.78 ps=4.78
