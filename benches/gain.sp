@@ -15,7 +15,7 @@ xdut vdd 0 en iref y out g0 g1 t0 t1 t2 t3 t4 t5 t6 t7 t8 ccsense
 
 .control
 save v(y) v(vdd) v(g0) v(g1) @r.xdut.xrx1.rbody[i] @r.xdut.xrz.rbody[i] i(vysrc)
-dc vysrc 0.03 0.75 0.005
+dc vysrc 0.03 0.75 0.01
 let vy = v(y)
 let ix = @r.xdut.xrx1.rbody[i]
 let iz = @r.xdut.xrz.rbody[i]

@@ -7,10 +7,10 @@ ccsense step of the gain code, with y stepping at the same edge or held
 .param gain={step == 0 ? 0 : step == 1 ? 3 : 1}
 .param gain_to={step == 1 ? 0 : 3}
 
-* ymode 0 and 1 leave a rest of 1 us at 0 v for 0.05 and 0.3 v at the code edge, ymode 2 holds 0.05 v
+* ymode 0 and 1 leave a rest of 1 us at 0 v for 0.05 and 0.3 v at the code edge, ymode 2 holds 0.05 v from enable
 .param vy_rest={ymode == 2 ? 0.05 : 0}
 .param vy_step={ymode == 1 ? 0.3 : 0.05}
-.param tedge={ymode == 2 ? 2.1u : 1.1u}
+.param tedge=1.1u
 
 .csparam code_edge={tedge}
 .csparam g0_from={vdd*bit(gain, 0)}
@@ -43,7 +43,7 @@ let wave[5] = g1_to
 alter @vg1[pwl] = wave
 
 save v(en) v(vdd) v(ysrc) v(g0) v(g1) @r.xdut.xrx1.rbody[i] @r.xdut.xrz.rbody[i]
-tran 0.2n 5.1u 0 0.5n
+tran 0.2n 2.3u 0 0.5n
 let en = v(en)
 let vdd = v(vdd)
 let vsrc = v(ysrc)

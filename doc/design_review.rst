@@ -551,3 +551,127 @@ at ff_cold and ss_hot (above -17 mV), EN low pulses of 1 to 200 ns (settled
 within 176 ns), the offset at 0.05 V (nominal unchanged at every corner),
 the kick loop at vy 0, 0.003 and 0.01 V, aid_off, power-down and the earlier
 rows. These runs were made before the fix for W1, W2 and W4.
+
+Review of the gain and trim plan
+--------------------------------
+
+The plan for the programmable gain and the trim was reviewed from the
+requirements and the plan alone, with the built netlists and the kit for
+device facts, and worked by hand. Each finding changed the plan, and the
+table gives the fix as built and the row that covers it. Figures are from
+``signoff sim`` runs of the named testbenches on the extracted core unless
+marked schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - serious
+     - An off Z group with its source pulled to VDD and its cascode gate on
+       VCP passes the pull-up's current into Z, about 10 uA a group. With
+       the cascode gate at VDD too, its leakage (67 nA a unit at ff_hot)
+       is still 16% of iZ at kG 0.5 and 5 uA.
+     - Groups 2 and 3 hold their unit gates and cascode gates at VDD when
+       off, and tie their sources to R1, the replica's copy of the working
+       level, so the off cascode sees its gate above its source. kG 0.5
+       does not switch units off at all: two of the four default units are
+       steered to a dump through their own cascodes.
+     - ``gain`` row at every code and corner: at most 0.94% (ff_hot, kG 2),
+       0.93% at kG 0.5.
+   * - P2
+     - serious
+     - A trim that adds a fixed fraction of iX cannot cancel threshold
+       mismatch, whose effect scales with gm/I, at both 5 and 50 uA, nor
+       follow gm/I to the corners.
+     - The trim moves the Z units' threshold through their back gate: the
+       Z units sit in an n-well of their own (NWZ) and the diode side in
+       NWD, and the code sets NWZ - NWD within about +-40 mV. The search
+       finds the code from the transfer at 5 and 50 uA at 27 C and 1.8 V.
+     - ``transfer_trimmed`` row at every corner, 50 samples.
+   * - P3
+     - serious
+     - A binary DAC's own mismatch gives its MSB an error of 1.3 to 2.3
+       steps, so the characteristic folds or leaves gaps, and a binary
+       search stops away from the best code.
+     - Nine splitters of Fibonacci weights (radix 1.62, 142 levels) share
+       one tail current, so no bit outweighs the sum of the lower ones by
+       less than a third of itself. The search is a successive
+       approximation on the sign of the summed error, which tolerates
+       folds, followed by a local search of the nearby levels.
+     - ``trim_step`` row (largest gap between neighbouring values of k,
+       50 samples at tt) and the trim range rows.
+   * - P4
+     - serious
+     - D2 load. A trim feed on D2 and four more units at kG 2 take the
+       worst crossing from 25.7 to about 24.1 MHz at the default code and
+       to about 19.3 MHz at kG 2.
+     - The trim puts nothing on D2. The default code keeps its four units
+       on D2 with no switch; only kG 1.5 and 2 switch units in, through
+       two-half gate switches whose middle sits at R1 when open.
+     - ``bandwidth_gain`` row at every code and corner: 23.1 MHz at worst
+       (ff_hot, kG 0.5), 32.1 MHz at the default code (ff_hot), against
+       28.0 MHz before the change.
+   * - P5
+     - serious
+     - Power-down with logic. Flip-flops and port buffers of the control
+       block would take the macro to 2.4 to 2.9 uA at ff_hot.
+     - The control block is not part of this change. The core's own code
+       logic is static, at L = 0.5 um, and an off group floats between two
+       off devices in power-down. The macro draws 1.16 uA at ff_hot at the
+       default code and 1.39 uA at kG 2 (schematic).
+     - ``powerdown`` row at ff_hot.
+   * - P6
+     - moderate
+     - A trim fed from a fixed copy of iX scales as 1/kG, and one code
+       found at kG 1 leaves the extra groups' mismatch untrimmed.
+     - The well voltage acts on every active Z unit, and the chip keeps
+       one trim code for each gain code.
+     - ``transfer_trimmed_gain2`` row at tt; ``make trim-codes`` for every
+       code and corner, recorded in *Trim at every gain code*.
+   * - P7
+     - moderate
+     - A gain step from kG 0.5 to 2 puts 0.1 to 0.2 pC on D2 and lifts it
+       by 0.1 to 0.15 V, and at 5 uA every mirror nearly stops for 20 to
+       40 ns.
+     - The bias block fires the kick and the tie of VCP to Q for about
+       15 ns at every edge of a gain pin (see Q5 and *Design notes*, Gain
+       step pumping VCP and D2).
+     - ``gain_step`` row, nine cases at every corner: 41 to 172 ns (ss_hot,
+       Y held at 0.05 V, worst).
+   * - P8
+     - minor
+     - alterparam needs a reset, which reloads the deck about eight times a
+       sample.
+     - The search steps the code sources with alter and never resets.
+     - The trim testbench prints the search's own time in its log.
+   * - Q2
+     - serious
+     - An off group's source left floating sits low, and its rise of about
+       1 V at turn-on pushes 0.2 to 0.4 pC through the cascode gates onto
+       VCP.
+     - An off group's source is tied to R1 while EN is high. In power-down
+       the tie opens, so the off cascode leaks only between two off
+       devices.
+     - ``gain_step`` row, every corner.
+   * - Q3
+     - serious
+     - Switching out diode-side units for high gains leaves MP5, MP12 and
+       MP16 as fixed fractions of the diode side, so MN8 sinks 2 iX from Y
+       and the gain from the source is 7.6 to 10.8% low.
+     - The diode side and every fixed copy of D2 are the same at every
+       code; the gain comes from Z units only.
+     - ``y_current`` row at every code and corner: 0.9 to 3.9%, equal at
+       every code.
+   * - Q4
+     - serious
+     - A trim resistor shared by the Z groups carries kG iX against one
+       under MP3 and MP4 that carries iX, so they agree at one code only.
+     - The trim is a well voltage, the same for every Z unit at every code
+       and current, with no resistor in any unit's source.
+     - ``gain`` row at every code and corner, ``transfer_trimmed``.

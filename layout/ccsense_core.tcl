@@ -382,6 +382,12 @@ set ports {
     T8    split_above
 }
 
+# inner nets that benches probe, labelled but not ports
+set probes {
+    NWZ   zbank_below
+    NWD   diode_below
+}
+
 proc um {value} {
     return [format %.3fum $value]
 }
@@ -467,7 +473,7 @@ proc ring_tap {channel net x y} {
 }
 
 proc build {} {
-    global rows channels wells devices straps ports output segments lane_origin
+    global rows channels wells devices straps ports probes output segments lane_origin
 
     drc off
     load ccsense_core -silent
@@ -636,6 +642,11 @@ proc build {} {
         box values [um $x0] [um [expr {$y - 0.19}]] [um [expr {$x0 + 0.38}]] [um [expr {$y + 0.19}]]
         label $net c metal2
         port make [incr index]
+    }
+    foreach {net channel} $probes {
+        lassign [dict get $span_of $channel $net] x0 y x1
+        box values [um $x0] [um [expr {$y - 0.19}]] [um [expr {$x0 + 0.38}]] [um [expr {$y + 0.19}]]
+        label $net c metal2
     }
 
     file mkdir [file dirname $output]
