@@ -9,14 +9,14 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON_EXE ?= python3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function transfer bandwidth stability offset wakeup wakeup_rearm from_zero enable_z startup powerdown active xres recovery overrange supply noref model
+BENCHES := function transfer bandwidth stability offset wakeup wakeup_rearm from_zero enable_z startup powerdown active xres recovery overrange supply noref gain bandwidth_gain gain_step model
 CORNER ?= tt
 SWEEP_OPTIONS ?=
 GDS := build/layout/ccsense_core.gds
 MODEL_TEXT := build/model-corners/model.txt
 MODEL_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
 
-.PHONY: all venv build layout layout-png pytest signoff test tt sim pending crossings mismatch sweeps datasheet model-corners linearity clean
+.PHONY: all venv build layout layout-png pytest signoff test tt sim pending crossings mismatch sweeps trim-codes datasheet model-corners linearity clean
 
 # a failed automatic model run leaves no model.txt behind, so the next datasheet reruns it
 .DELETE_ON_ERROR:
@@ -80,6 +80,10 @@ mismatch: build layout
 	$(PYTHON) sweeps/tables.py mismatch $(SWEEP_OPTIONS)
 
 sweeps: crossings mismatch
+
+# trim search at every gain code and corner over 50 samples, written to doc/trim_codes.rst with failures counted
+trim-codes: build layout
+	$(PYTHON) sweeps/trim_codes.py $(SWEEP_OPTIONS)
 
 # the model bench at every corner, its output kept for the datasheet, failures too
 define run-model-corners

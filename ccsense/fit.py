@@ -325,7 +325,7 @@ def noise_group(name, roles):
         element = parts[0]
         if element == "rysrc":
             return "source"
-        if element in ("rsupply", "ren"):
+        if element in ("rsupply", "ren") or re.fullmatch(r"r[gt]\d", element):
             return "bench"
         raise FitError(f"noise generator {name} belongs to no group")
     if parts[1] != "xdut":

@@ -294,10 +294,14 @@ def test_noise_groups():
     assert fit.noise_group("onoise_r.xdut.xrx2.rbody", roles) == "rx"
     assert fit.noise_group("onoise.m.xdut.xbias.xref1.msky130_fd_pr__nfet_01v8", roles) == "bias"
     assert fit.noise_group("onoise_rysrc", roles) == "source"
+    assert fit.noise_group("onoise_rg1", roles) == "bench"
+    assert fit.noise_group("onoise_rt8", roles) == "bench"
     with pytest.raises(FitError):
         fit.noise_group("onoise.m.xdut.xcore.x99.msky130_fd_pr__nfet_01v8", roles)
     with pytest.raises(FitError):
         fit.noise_group("onoise_rstray", roles)
+    with pytest.raises(FitError):
+        fit.noise_group("onoise_rt10", roles)
 
 
 CORE = """.subckt ccsense_core VDD VSS Y X Z NB ENI ENB KICK
