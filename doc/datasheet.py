@@ -38,11 +38,23 @@ ROWS = ["function", "function_tt", "transfer", "transfer_fine", "bandwidth", "of
         "recovery", "overrange", "stability", "startup", "powerdown", "active", "supply_rejection", "xres", "aid_off",
         "noref", "noref_hold", "model_bandwidth", "model_rx"]
 MISMATCH_ROWS = f"they are 50-sample mismatch rows, whose figures at every corner are kept in {MISMATCH_PLACE}"
+GAIN_ROWS = "they are judged at every gain code by ``signoff run``, and this datasheet shows the default gain code"
+TRIM_ROWS = "they are 50-sample mismatch rows of the trim, which ``signoff run`` judges"
 ROWS_NOT_RUN = {
     "offset": MISMATCH_ROWS,
     "transfer_mismatch": MISMATCH_ROWS,
     "transfer_mismatch_50": MISMATCH_ROWS,
     "aid_off": "it is a 50-sample mismatch row at ss_hot, which ``signoff run`` judges",
+    "gain": GAIN_ROWS,
+    "y_current": GAIN_ROWS,
+    "bandwidth_gain": GAIN_ROWS,
+    "gain_step": GAIN_ROWS,
+    "transfer_trimmed": TRIM_ROWS,
+    "transfer_trimmed_gain2": TRIM_ROWS,
+    "transfer_trimmed_fine": TRIM_ROWS,
+    "trim_step": TRIM_ROWS,
+    "trim_range_low": TRIM_ROWS,
+    "trim_range_high": TRIM_ROWS,
 }
 MODEL_BESIDE = {"bandwidth": "f3db_model_mhz"}
 

@@ -99,8 +99,8 @@ Pin              Rating                          Basis
 VDD              1.7 to 1.9 V                    the specification's range, no stress beyond it simulated
 EN               VSS to VDD                      1.8 V CMOS input
 IREF             10 uA into the pin              8 and 12 uA not run
-Y, above range   VDD through 1 kohm for 1 us     up to 124 uA into Y (ff_hot), iZ back within 1% in at most 34 ns (ss_hot)
-Y, below ground  -0.3 V through 1 kohm for 1 us  up to 127 uA out of Y (ss_cold), iZ back within 1% in at most 111 ns (ss_hot)
+Y, above range   VDD through 1 kohm for 1 us     up to 124 uA into Y (ff_hot), iZ back within 1% in at most 49 ns (ss_hot)
+Y, below ground  -0.3 V through 1 kohm for 1 us  up to 130 uA out of Y (ss_cold), iZ back within 1% in at most 147 ns (ss_hot)
 ===============  ==============================  =============================================================================
 
 The Y rows come from the overrange and recovery testbenches, which return Y to 0.3 V after the excursion, in the extracted runs (`Runs`_).
@@ -145,6 +145,10 @@ noref                 at least -10, at most 10 mV  VDD - OUT at the end of each 
 noref_hold            at most 200 ns               from the enable edge with IREF open until OUT stays within 50 mV below VDD, within the wake-up row's 200 ns
 model_bandwidth       at most 10 % at tt           \|model bandwidth / transistor bandwidth - 1\|, model fitted to block benches run at the same corner
 model_rx              at most 200 ohm at tt        X resistance of the fitted model at vy 0.3 V; 200 ohm is 2% of Rx, so the X voltage under load stays within the transfer row's 2%
+gain                  at most 2 %                  worst \|iZ/(kG iX) - 1\| from 5 to 50 uA at each gain code, kG = (code + 1)/2, with the mid trim code
+y_current             at most 5 %                  largest \|iY\|/iX from 5 to 50 uA at each gain code; 5% through the 1 kohm source is 0.6% of gain
+bandwidth_gain        at least 20 MHz              -3 dB bandwidth from the Y source to the buffer output with a 1 pF load at each gain code, vy 0.3 V
+gain_step             at most 200 ns               from the edge of the gain code until iZ stays within 1% of its new value; steps kG 0.5 to 2, 2 to 0.5 and 1 to 2, each with Y leaving a 1 us rest at 0 V for 0.05 or 0.3 V at the same edge, or held at 0.05 V
 ====================  ===========================  ================================================================================================================================================================================================================================================================================================
 
 .. end generated: rows
@@ -162,31 +166,35 @@ Row                   Limit                        Schematic     Extracted     M
 ====================  ===========================  ============  ============  =====
 function              at most 0                    0             0
 function_tt           at most 0 at tt              0             0
-transfer              at most 2 %                  0.385         0.385
-transfer_fine         at most 0.5 %, stretch       0.385         0.385
-bandwidth             at least 20 MHz              35.5          38.1          38.5
+transfer              at most 2 %                  0.475         0.475
+transfer_fine         at most 0.5 %, stretch       0.475         0.475
+bandwidth             at least 20 MHz              43.6          43.6          42.9
 offset                at least -10, at most 10 mV  not run       not run
 transfer_mismatch     at least -2, at most 2 %     not run       not run
 transfer_mismatch_50  at least -2, at most 2 %     not run       not run
-wakeup                at most 200 ns               51.9          51.9
-wakeup_rearm          at most 200 ns               52.9          53.4
-wakeup_low            at most 200 ns               124           121
-from_zero             at most 200 ns               106           98.8
-enable_z              at least -0.3 V              -0.146        -0.146
+wakeup                at most 200 ns               64.2          74
+wakeup_rearm          at most 200 ns               58.5          65.4
+wakeup_low            at most 200 ns               121           90.5
+from_zero             at most 200 ns               112           84.2
+enable_z              at least -0.3 V              -0.145        -0.144
 enable_z_device       at most 1.95 V               1.83          1.82
-recovery              at most 200 ns               64.2          92.2
-overrange             at most 200 ns               28.8          28.2
+recovery              at most 200 ns               82.2          119
+overrange             at most 200 ns               37.8          38.2
 stability             at most 1 dB                 0             0
-startup               at most 10 mV                2.95          2.95
-powerdown             at most 3 uA at ff_hot       0.00102       0.00102
-active                at most 0.6 mA at tt         0.333         0.333
-supply_rejection      at most -30 dB               -38.9         -39.1
-xres                  at most 20 ohm, stretch      222 (missed)  222 (missed)
+startup               at most 10 mV                2.97          2.97
+powerdown             at most 3 uA at ff_hot       0.0012        0.0012
+active                at most 0.6 mA at tt         0.337         0.337
+supply_rejection      at most -30 dB               -38.8         -39.4
+xres                  at most 20 ohm, stretch      224 (missed)  224 (missed)
 aid_off               at most -150 mV at ss_hot    not run       not run
-noref                 at least -10, at most 10 mV  -0.00231      -0.00889
-noref_hold            at most 200 ns               94.7          94.7
-model_bandwidth       at most 10 % at tt           model only    model only    1.13
-model_rx              at most 200 ohm at tt        model only    model only    30.9
+noref                 at least -10, at most 10 mV  -0.000861     -0.000718
+noref_hold            at most 200 ns               94.7          93.4
+model_bandwidth       at most 10 % at tt           model only    model only    1.56
+model_rx              at most 200 ohm at tt        model only    model only    30.8
+gain                  at most 2 %                  not run       not run
+y_current             at most 5 %                  not run       not run
+bandwidth_gain        at least 20 MHz              not run       not run
+gain_step             at most 200 ns               not run       not run
 ====================  ===========================  ============  ============  =====
 
 **ss_cold** (1.7 V, -40 C), from the schematic and extracted runs at ss_cold (`Runs`_)
@@ -196,31 +204,35 @@ Row                   Limit                        Schematic       Extracted    
 ====================  ===========================  ==============  ==============  =====
 function              at most 0                    0               0
 function_tt           at most 0 at tt              0               0
-transfer              at most 2 %                  0.649           0.649
-transfer_fine         at most 0.5 %, stretch       0.649 (missed)  0.649 (missed)
-bandwidth             at least 20 MHz              41              49.2            51.8
+transfer              at most 2 %                  0.528           0.528
+transfer_fine         at most 0.5 %, stretch       0.528 (missed)  0.528 (missed)
+bandwidth             at least 20 MHz              63.3            64.6            69.7
 offset                at least -10, at most 10 mV  not run         not run
 transfer_mismatch     at least -2, at most 2 %     not run         not run
 transfer_mismatch_50  at least -2, at most 2 %     not run         not run
-wakeup                at most 200 ns               68              70.5
-wakeup_rearm          at most 200 ns               69.1            71
-wakeup_low            at most 200 ns               128             151
-from_zero             at most 200 ns               78.2            104
-enable_z              at least -0.3 V              -0.101          -0.101
-enable_z_device       at most 1.95 V               1.72            1.71
-recovery              at most 200 ns               64.8            98.8
-overrange             at most 200 ns               29.8            29.2
-stability             at most 1 dB                 0               0
-startup               at most 10 mV                4.29            4.29
-powerdown             at most 3 uA at ff_hot       9.85e-05        9.85e-05
-active                at most 0.6 mA at tt         0.303           0.303
-supply_rejection      at most -30 dB               -35.1           -35.4
-xres                  at most 20 ohm, stretch      143 (missed)    143 (missed)
+wakeup                at most 200 ns               84.2            95.5
+wakeup_rearm          at most 200 ns               79.6            81
+wakeup_low            at most 200 ns               130             174
+from_zero             at most 200 ns               80.8            123
+enable_z              at least -0.3 V              -0.1            -0.1
+enable_z_device       at most 1.95 V               1.7             1.7
+recovery              at most 200 ns               76.2            115
+overrange             at most 200 ns               23.2            19.8
+stability             at most 1 dB                 0.00711         0.000591
+startup               at most 10 mV                4.23            4.23
+powerdown             at most 3 uA at ff_hot       0.000213        0.000213
+active                at most 0.6 mA at tt         0.307           0.307
+supply_rejection      at most -30 dB               -35.1           -35.6
+xres                  at most 20 ohm, stretch      141 (missed)    141 (missed)
 aid_off               at most -150 mV at ss_hot    not run         not run
-noref                 at least -10, at most 10 mV  -0.000323       0.000434
+noref                 at least -10, at most 10 mV  -0.00132        -0.000801
 noref_hold            at most 200 ns               112             112
-model_bandwidth       at most 10 % at tt           model only      model only      5.2
-model_rx              at most 200 ohm at tt        model only      model only      60.9
+model_bandwidth       at most 10 % at tt           model only      model only      7.88
+model_rx              at most 200 ohm at tt        model only      model only      60.6
+gain                  at most 2 %                  not run         not run
+y_current             at most 5 %                  not run         not run
+bandwidth_gain        at least 20 MHz              not run         not run
+gain_step             at most 200 ns               not run         not run
 ====================  ===========================  ==============  ==============  =====
 
 **ss_hot** (1.7 V, 125 C), from the schematic and extracted runs at ss_hot (`Runs`_)
@@ -230,31 +242,35 @@ Row                   Limit                        Schematic     Extracted     M
 ====================  ===========================  ============  ============  =====
 function              at most 0                    0             0
 function_tt           at most 0 at tt              0             0
-transfer              at most 2 %                  0.457         0.457
-transfer_fine         at most 0.5 %, stretch       0.457         0.457
-bandwidth             at least 20 MHz              27.8          29.7          29.5
+transfer              at most 2 %                  0.404         0.402
+transfer_fine         at most 0.5 %, stretch       0.404         0.402
+bandwidth             at least 20 MHz              34.5          33.9          32.5
 offset                at least -10, at most 10 mV  not run       not run
 transfer_mismatch     at least -2, at most 2 %     not run       not run
 transfer_mismatch_50  at least -2, at most 2 %     not run       not run
-wakeup                at most 200 ns               53.7          53.1
-wakeup_rearm          at most 200 ns               55.4          55.2
-wakeup_low            at most 200 ns               165           161
-from_zero             at most 200 ns               142           130
-enable_z              at least -0.3 V              -0.101        -0.101
-enable_z_device       at most 1.95 V               1.74          1.72
-recovery              at most 200 ns               87.8          111
-overrange             at most 200 ns               34.8          34.2
+wakeup                at most 200 ns               76            87.7
+wakeup_rearm          at most 200 ns               61.6          72.1
+wakeup_low            at most 200 ns               158           122
+from_zero             at most 200 ns               150           118
+enable_z              at least -0.3 V              -0.101        -0.1
+enable_z_device       at most 1.95 V               1.72          1.72
+recovery              at most 200 ns               109           147
+overrange             at most 200 ns               47.2          48.8
 stability             at most 1 dB                 0             0
-startup               at most 10 mV                3.47          3.47
-powerdown             at most 3 uA at ff_hot       0.0395        0.0395
-active                at most 0.6 mA at tt         0.298         0.298
-supply_rejection      at most -30 dB               -37           -37.3
+startup               at most 10 mV                3.5           3.5
+powerdown             at most 3 uA at ff_hot       0.0441        0.044
+active                at most 0.6 mA at tt         0.301         0.301
+supply_rejection      at most -30 dB               -37           -37.6
 xres                  at most 20 ohm, stretch      235 (missed)  235 (missed)
 aid_off               at most -150 mV at ss_hot    not run       not run
-noref                 at least -10, at most 10 mV  0.00389       0.00388
-noref_hold            at most 200 ns               142           141
-model_bandwidth       at most 10 % at tt           model only    model only    0.766
-model_rx              at most 200 ohm at tt        model only    model only    42.9
+noref                 at least -10, at most 10 mV  0.00387       0.00385
+noref_hold            at most 200 ns               144           147
+model_bandwidth       at most 10 % at tt           model only    model only    4.26
+model_rx              at most 200 ohm at tt        model only    model only    42.8
+gain                  at most 2 %                  not run       not run
+y_current             at most 5 %                  not run       not run
+bandwidth_gain        at least 20 MHz              not run       not run
+gain_step             at most 200 ns               not run       not run
 ====================  ===========================  ============  ============  =====
 
 **ff_hot** (1.9 V, 125 C), from the schematic and extracted runs at ff_hot (`Runs`_)
@@ -264,68 +280,76 @@ Row                   Limit                        Schematic       Extracted    
 ====================  ===========================  ==============  ==============  =====
 function              at most 0                    0               0
 function_tt           at most 0 at tt              0               0
-transfer              at most 2 %                  0.794           0.794
-transfer_fine         at most 0.5 %, stretch       0.794 (missed)  0.794 (missed)
-bandwidth             at least 20 MHz              26.8            28              28.7
+transfer              at most 2 %                  0.844           0.843
+transfer_fine         at most 0.5 %, stretch       0.844 (missed)  0.843 (missed)
+bandwidth             at least 20 MHz              31              32.1            32.9
 offset                at least -10, at most 10 mV  not run         not run
 transfer_mismatch     at least -2, at most 2 %     not run         not run
 transfer_mismatch_50  at least -2, at most 2 %     not run         not run
-wakeup                at most 200 ns               53.9            53.8
-wakeup_rearm          at most 200 ns               55.5            55.4
-wakeup_low            at most 200 ns               150             151
-from_zero             at most 200 ns               152             160
-enable_z              at least -0.3 V              -0.17           -0.17
-enable_z_device       at most 1.95 V               1.94            1.93
-recovery              at most 200 ns               80.2            110
-overrange             at most 200 ns               33.2            33.2
+wakeup                at most 200 ns               43.3            64.8
+wakeup_rearm          at most 200 ns               48.7            55.2
+wakeup_low            at most 200 ns               152             144
+from_zero             at most 200 ns               160             155
+enable_z              at least -0.3 V              -0.17           -0.169
+enable_z_device       at most 1.95 V               1.92            1.92
+recovery              at most 200 ns               89.2            124
+overrange             at most 200 ns               42.2            42.8
 stability             at most 1 dB                 0               0
-startup               at most 10 mV                5.09            5.09
-powerdown             at most 3 uA at ff_hot       1.04            1.04
-active                at most 0.6 mA at tt         0.363           0.363
-supply_rejection      at most -30 dB               -37.6           -37.8
-xres                  at most 20 ohm, stretch      307 (missed)    307 (missed)
+startup               at most 10 mV                5.07            5.07
+powerdown             at most 3 uA at ff_hot       1.15            1.15
+active                at most 0.6 mA at tt         0.366           0.366
+supply_rejection      at most -30 dB               -37.5           -37.9
+xres                  at most 20 ohm, stretch      297 (missed)    297 (missed)
 aid_off               at most -150 mV at ss_hot    not run         not run
-noref                 at least -10, at most 10 mV  0.00606         0.00606
-noref_hold            at most 200 ns               110             110
-model_bandwidth       at most 10 % at tt           model only      model only      2.61
+noref                 at least -10, at most 10 mV  0.00616         0.00606
+noref_hold            at most 200 ns               115             130
+model_bandwidth       at most 10 % at tt           model only      model only      2.64
 model_rx              at most 200 ohm at tt        model only      model only      35.9
+gain                  at most 2 %                  not run         not run
+y_current             at most 5 %                  not run         not run
+bandwidth_gain        at least 20 MHz              not run         not run
+gain_step             at most 200 ns               not run         not run
 ====================  ===========================  ==============  ==============  =====
 
 **ff_cold** (1.9 V, -40 C), from the schematic and extracted runs at ff_cold (`Runs`_)
 
-====================  ===========================  ============  ============  =====
-Row                   Limit                        Schematic     Extracted     Model
-====================  ===========================  ============  ============  =====
-function              at most 0                    0             0
-function_tt           at most 0 at tt              0             0
-transfer              at most 2 %                  0.34          0.34
-transfer_fine         at most 0.5 %, stretch       0.34          0.34
-bandwidth             at least 20 MHz              42.8          45.9          46.8
-offset                at least -10, at most 10 mV  not run       not run
-transfer_mismatch     at least -2, at most 2 %     not run       not run
-transfer_mismatch_50  at least -2, at most 2 %     not run       not run
-wakeup                at most 200 ns               51.4          51.3
-wakeup_rearm          at most 200 ns               51.6          52.4
-wakeup_low            at most 200 ns               98.9          97.8
-from_zero             at most 200 ns               79.8          76.8
-enable_z              at least -0.3 V              -0.182        -0.182
-enable_z_device       at most 1.95 V               1.93          1.92
-recovery              at most 200 ns               50.2          78.2
-overrange             at most 200 ns               24.2          23.8
-stability             at most 1 dB                 0             0
-startup               at most 10 mV                2.94          2.94
-powerdown             at most 3 uA at ff_hot       0.000156      0.000156
-active                at most 0.6 mA at tt         0.377         0.377
-supply_rejection      at most -30 dB               -39.8         -40
-xres                  at most 20 ohm, stretch      334 (missed)  334 (missed)
-aid_off               at most -150 mV at ss_hot    not run       not run
-noref                 at least -10, at most 10 mV  -0.00673      -0.0053
-noref_hold            at most 200 ns               69            67.8
-model_bandwidth       at most 10 % at tt           model only    model only    1.97
-model_rx              at most 200 ohm at tt        model only    model only    23.1
-====================  ===========================  ============  ============  =====
+====================  ===========================  ==============  ==============  =====
+Row                   Limit                        Schematic       Extracted       Model
+====================  ===========================  ==============  ==============  =====
+function              at most 0                    0               0
+function_tt           at most 0 at tt              0               0
+transfer              at most 2 %                  0.559           0.559
+transfer_fine         at most 0.5 %, stretch       0.559 (missed)  0.559 (missed)
+bandwidth             at least 20 MHz              51.8            52.7            52.6
+offset                at least -10, at most 10 mV  not run         not run
+transfer_mismatch     at least -2, at most 2 %     not run         not run
+transfer_mismatch_50  at least -2, at most 2 %     not run         not run
+wakeup                at most 200 ns               54.1            61.7
+wakeup_rearm          at most 200 ns               46.5            57.8
+wakeup_low            at most 200 ns               98.1            77.2
+from_zero             at most 200 ns               83.8            62.2
+enable_z              at least -0.3 V              -0.181          -0.181
+enable_z_device       at most 1.95 V               1.92            1.91
+recovery              at most 200 ns               64.8            99.2
+overrange             at most 200 ns               30.8            30.8
+stability             at most 1 dB                 0               0
+startup               at most 10 mV                2.95            2.95
+powerdown             at most 3 uA at ff_hot       0.000293        0.000293
+active                at most 0.6 mA at tt         0.38            0.38
+supply_rejection      at most -30 dB               -39.7           -40.2
+xres                  at most 20 ohm, stretch      337 (missed)    337 (missed)
+aid_off               at most -150 mV at ss_hot    not run         not run
+noref                 at least -10, at most 10 mV  -0.00165        -0.00035
+noref_hold            at most 200 ns               67.3            66.6
+model_bandwidth       at most 10 % at tt           model only      model only      0.137
+model_rx              at most 200 ohm at tt        model only      model only      23.1
+gain                  at most 2 %                  not run         not run
+y_current             at most 5 %                  not run         not run
+bandwidth_gain        at least 20 MHz              not run         not run
+gain_step             at most 200 ns               not run         not run
+====================  ===========================  ==============  ==============  =====
 
-offset, transfer_mismatch and transfer_mismatch_50 are not run here, because they are 50-sample mismatch rows, whose figures at every corner are kept in *Corner crossings and mismatch*, section Mismatch (``make mismatch``). aid_off is not run here, because it is a 50-sample mismatch row at ss_hot, which ``signoff run`` judges. The model column comes from ``build/model-corners/model.txt`` (``make model-corners``).
+offset, transfer_mismatch and transfer_mismatch_50 are not run here, because they are 50-sample mismatch rows, whose figures at every corner are kept in *Corner crossings and mismatch*, section Mismatch (``make mismatch``). aid_off is not run here, because it is a 50-sample mismatch row at ss_hot, which ``signoff run`` judges. gain, y_current, bandwidth_gain and gain_step are not run here, because they are judged at every gain code by ``signoff run``, and this datasheet shows the default gain code. The model column comes from ``build/model-corners/model.txt`` (``make model-corners``).
 
 .. end generated: electrical
 
@@ -333,48 +357,48 @@ The testbenches print further figures beside their rows.
 
 .. begin generated: beside
 
-===========================================================  =========  ========  =======  ========  ========  ========
-Figure                                                       Netlist    tt        ss_cold  ss_hot    ff_hot    ff_cold
-===========================================================  =========  ========  =======  ========  ========  ========
-bandwidth at vy 0.1 V (MHz)                                  extracted  16.4      22.1     11.2      11.7      22.2
-bandwidth at vy 0.1 V (MHz)                                  schematic  16        21.5     11        11.7      21.6
-bandwidth at vy 0.05 V (MHz)                                 extracted  7.84      10.1     4.99      5.72      11.5
-bandwidth at vy 0.05 V (MHz)                                 schematic  7.94      10.2     5.1       5.86      11.5
-iZ overshoot after Y returns from -0.3 to 0.3 V (%)          extracted  7.21      14.4     1.3       3.23e-05  10.1
-iZ overshoot after Y returns from -0.3 to 0.3 V (%)          schematic  0.00011   3.97     0.000115  6.18e-05  3.84e-05
-Y current while Y is held at -0.3 V, into the pin (uA)       extracted  -115      -127     -106      -106      -123
-Y current while Y is held at -0.3 V, into the pin (uA)       schematic  -115      -127     -105      -105      -123
-iZ settling after Y returns from -0.3 to 0.05 V (ns)         extracted  269       260      351       331       221
-iZ settling after Y returns from -0.3 to 0.05 V (ns)         schematic  216       161      291       295       175
-iZ overshoot after Y returns from -0.3 to 0.05 V (%)         extracted  3.25      9.64     1.46      6.36e-06  4.89
-iZ overshoot after Y returns from -0.3 to 0.05 V (%)         schematic  0.000123  0.505    0.0531    9.89e-06  7.68e-07
-iZ below final 50 ns after Y steps from 0 to 0.05 V (%)      extracted  28.8      17.9     40.1      40.5      13.3
-iZ below final 50 ns after Y steps from 0 to 0.05 V (%)      schematic  23.4      13.1     35.1      36.1      11
-iZ below final 50 ns after Y steps from 0 to 0.3 V (%)       extracted  0.482     0.862    -0.892    2.5       0.06
-iZ below final 50 ns after Y steps from 0 to 0.3 V (%)       schematic  0.105     0.251    1.58      1.49      0.00856
-time of the lowest Z after the EN edge, vy 0.05 V (ns)       extracted  2.78      3.38     3.99      2.75      6.91
-time of the lowest Z after the EN edge, vy 0.05 V (ns)       schematic  7.95      2.99     3.79      2.53      5.75
-lowest Z, IREF 10 ns after the EN edge, vy 0.05 V (V)        extracted  -0.0142   -0.0119  -0.00918  -0.0084   -0.182
-lowest Z, IREF 10 ns after the EN edge, vy 0.05 V (V)        schematic  -0.0139   -0.0128  -0.01     -0.00914  -0.182
-lowest Z, IREF 500 ns after the EN edge, vy 0.05 V (V)       extracted  -0.146    -0.101   -0.101    -0.17     -0.182
-lowest Z, IREF 500 ns after the EN edge, vy 0.05 V (V)       schematic  -0.146    -0.101   -0.101    -0.17     -0.182
-largest source-drain voltage of MP6C, vy 0.05 V (V)          extracted  1.82      1.71     1.72      1.91      1.92
-largest source-drain voltage of MP6C, vy 0.05 V (V)          schematic  1.83      1.72     1.73      1.93      1.93
-largest gate-drain voltage of MP6C, vy 0.05 V (V)            extracted  1.82      1.71     1.72      1.93      1.92
-largest gate-drain voltage of MP6C, vy 0.05 V (V)            schematic  1.83      1.72     1.74      1.94      1.93
-largest voltage across the buffer's follower, vy 0.3 V (V)   extracted  0.738     0.912    0.683     0.536     0.746
-largest voltage across the buffer's follower, vy 0.3 V (V)   schematic  0.739     0.916    0.684     0.535     0.747
-largest voltage across the follower's cascode, vy 0.3 V (V)  extracted  0.611     0.822    0.549     0.378     0.624
-largest voltage across the follower's cascode, vy 0.3 V (V)  schematic  0.611     0.819    0.551     0.379     0.624
-OUT/VDD at 1 MHz (dB)                                        extracted  -39.1     -35.4    -37.3     -37.8     -40
-OUT/VDD at 1 MHz (dB)                                        schematic  -38.9     -35.1    -37       -37.6     -39.8
-OUT/VDD at 10 MHz (dB)                                       extracted  -33.4     -25.7    -32.6     -32.3     -34
-OUT/VDD at 10 MHz (dB)                                       schematic  -29.8     -24      -28.6     -29.5     -30.9
-Z/VDD at 1 MHz (dB)                                          extracted  -50.9     -43.4    -50.7     -50.3     -51.1
-Z/VDD at 1 MHz (dB)                                          schematic  -50.5     -42.8    -50       -50       -50.9
-Z/VDD at 10 MHz (dB)                                         extracted  -49.4     -32.8    -47.6     -54.5     -48.9
-Z/VDD at 10 MHz (dB)                                         schematic  -40.1     -29.2    -38.2     -40.7     -42.2
-===========================================================  =========  ========  =======  ========  ========  ========
+===========================================================  =========  =======  ========  =======  ========  =======
+Figure                                                       Netlist    tt       ss_cold   ss_hot   ff_hot    ff_cold
+===========================================================  =========  =======  ========  =======  ========  =======
+bandwidth at vy 0.1 V (MHz)                                  extracted  18.4     24        12.4     12.8      25.1
+bandwidth at vy 0.1 V (MHz)                                  schematic  18.4     25.4      12.4     12.4      25.1
+bandwidth at vy 0.05 V (MHz)                                 extracted  8.51     11.4      5.34     5.97      12.6
+bandwidth at vy 0.05 V (MHz)                                 schematic  8.6      11.9      5.39     5.99      12.7
+iZ overshoot after Y returns from -0.3 to 0.3 V (%)          extracted  30.9     37.9      15.7     2.07e-05  36.8
+iZ overshoot after Y returns from -0.3 to 0.3 V (%)          schematic  23.1     37.8      9.53     2.15e-05  28.9
+Y current while Y is held at -0.3 V, into the pin (uA)       extracted  -118     -130      -108     -112      -126
+Y current while Y is held at -0.3 V, into the pin (uA)       schematic  -115     -128      -106     -111      -123
+iZ settling after Y returns from -0.3 to 0.05 V (ns)         extracted  280      270       357      315       234
+iZ settling after Y returns from -0.3 to 0.05 V (ns)         schematic  234      194       307      282       192
+iZ overshoot after Y returns from -0.3 to 0.05 V (%)         extracted  15.8     28.1      6        6.32e-06  20.2
+iZ overshoot after Y returns from -0.3 to 0.05 V (%)         schematic  7.35     26.3      0.0353   7.14e-06  15.6
+iZ below final 50 ns after Y steps from 0 to 0.05 V (%)      extracted  32.2     22.1      44.2     43.3      12.2
+iZ below final 50 ns after Y steps from 0 to 0.05 V (%)      schematic  22.1     9.62      37.2     36.8      7.67
+iZ below final 50 ns after Y steps from 0 to 0.3 V (%)       extracted  2.44     1.36      -13.5    0.118     0.953
+iZ below final 50 ns after Y steps from 0 to 0.3 V (%)       schematic  1.94     0.996     3.65     3.93      0.423
+time of the lowest Z after the EN edge, vy 0.05 V (ns)       extracted  6.15     9.98      7.39     4.39      4.87
+time of the lowest Z after the EN edge, vy 0.05 V (ns)       schematic  4.37     8.38      5.19     5         4.48
+lowest Z, IREF 10 ns after the EN edge, vy 0.05 V (V)        extracted  -0.0163  -0.00931  -0.0129  -0.00918  -0.0186
+lowest Z, IREF 10 ns after the EN edge, vy 0.05 V (V)        schematic  -0.0135  -0.0124   -0.0131  -0.00852  -0.112
+lowest Z, IREF 500 ns after the EN edge, vy 0.05 V (V)       extracted  -0.144   -0.1      -0.1     -0.169    -0.181
+lowest Z, IREF 500 ns after the EN edge, vy 0.05 V (V)       schematic  -0.145   -0.1      -0.101   -0.17     -0.181
+largest source-drain voltage of MP6C, vy 0.05 V (V)          extracted  1.81     1.7       1.71     1.91      1.91
+largest source-drain voltage of MP6C, vy 0.05 V (V)          schematic  1.82     1.7       1.72     1.91      1.92
+largest gate-drain voltage of MP6C, vy 0.05 V (V)            extracted  1.82     1.7       1.72     1.92      1.91
+largest gate-drain voltage of MP6C, vy 0.05 V (V)            schematic  1.83     1.7       1.72     1.92      1.92
+largest voltage across the buffer's follower, vy 0.3 V (V)   extracted  0.761    0.923     0.715    0.584     0.784
+largest voltage across the buffer's follower, vy 0.3 V (V)   schematic  0.755    0.919     0.706    0.571     0.764
+largest voltage across the follower's cascode, vy 0.3 V (V)  extracted  0.605    0.807     0.551    0.396     0.621
+largest voltage across the follower's cascode, vy 0.3 V (V)  schematic  0.609    0.808     0.544    0.392     0.626
+OUT/VDD at 1 MHz (dB)                                        extracted  -39.4    -35.6     -37.6    -37.9     -40.2
+OUT/VDD at 1 MHz (dB)                                        schematic  -38.8    -35.1     -37      -37.5     -39.7
+OUT/VDD at 10 MHz (dB)                                       extracted  -33.2    -24.9     -30.1    -32.7     -35.7
+OUT/VDD at 10 MHz (dB)                                       schematic  -28.9    -23.3     -27.5    -28.9     -30.1
+Z/VDD at 1 MHz (dB)                                          extracted  -51.6    -44.1     -52      -51.1     -51.4
+Z/VDD at 1 MHz (dB)                                          schematic  -50      -42.6     -49.5    -49.7     -50.5
+Z/VDD at 10 MHz (dB)                                         extracted  -33.5    -26.7     -30.1    -35.2     -37.2
+Z/VDD at 10 MHz (dB)                                         schematic  -34.7    -26.3     -32.2    -36.2     -37.4
+===========================================================  =========  =======  ========  =======  ========  =======
 
 From the extracted runs and the schematic runs (`Runs`_).
 
@@ -399,9 +423,9 @@ Plateau  Y source (V)  tt     ss_cold  ss_hot  ff_hot  ff_cold
 1        0             0.692  0.868    0.640   0.480   0.703
 2        0.05          0.711  0.886    0.657   0.498   0.723
 3        0.1           0.735  0.911    0.681   0.522   0.747
-4        0.2           0.783  0.959    0.729   0.569   0.796
-5        0.3           0.832  1.008    0.778   0.618   0.845
-6        0.5           0.929  1.104    0.874   0.714   0.942
+4        0.2           0.784  0.960    0.729   0.569   0.796
+5        0.3           0.833  1.008    0.778   0.618   0.845
+6        0.5           0.930  1.105    0.875   0.714   0.943
 7        0.05          0.711  0.886    0.657   0.498   0.723
 8        0             0.692  0.868    0.640   0.480   0.703
 =======  ============  =====  =======  ======  ======  =======
@@ -442,14 +466,14 @@ iX and the bandwidth falls at the bottom of the input range.
 ======  ========  =============  ============  ============  =============
 Vy (V)  tt (MHz)  ss_cold (MHz)  ss_hot (MHz)  ff_hot (MHz)  ff_cold (MHz)
 ======  ========  =============  ============  ============  =============
-0.05    7.84      10.1           4.99          5.72          11.5
-0.075   12.3      16.3           8.09          8.83          17.3
-0.1     16.4      22.1           11.2          11.7          22.2
-0.15    23.4      32             16.8          16.8          30.2
-0.2     29.1      39.5           21.7          21.1          36.4
-0.3     38.1      49.2           29.7          28            45.9
-0.4     43.5      55.4           35.2          33.4          51.9
-0.5     46        59.1           38.4          37.5          53.2
+0.05    8.51      11.4           5.34          5.97          12.6
+0.075   13.6      18.1           8.85          9.44          19.2
+0.1     18.4      24             12.4          12.8          25.1
+0.15    26.6      34.1           19.1          18.9          34.5
+0.2     33.3      43.4           24.8          24            41.7
+0.3     43.6      64.6           33.9          32.1          52.7
+0.4     54.4      74.7           42.7          38.3          63.6
+0.5     66.7      76.9           53            43.3          77.1
 ======  ========  =============  ============  ============  =============
 
 .. figure:: bandwidth_vy.png
@@ -497,8 +521,8 @@ corner.
 ========================================  =========  ========  ========  =======  =======  ========
 Figure                                    Netlist    tt        ss_cold   ss_hot   ff_hot   ff_cold
 ========================================  =========  ========  ========  =======  =======  ========
-supply current with EN low (uA)           extracted  0.00102   9.85e-05  0.0395   1.04     0.000156
-supply current with EN low (uA)           schematic  0.00102   9.85e-05  0.0395   1.04     0.000156
+supply current with EN low (uA)           extracted  0.0012    0.000213  0.044    1.15     0.000293
+supply current with EN low (uA)           schematic  0.0012    0.000213  0.0441   1.15     0.000293
 Y current with EN low, into the pin (uA)  extracted  1.13e-05  4.51e-06  0.00117  0.00201  4.55e-06
 Y current with EN low, into the pin (uA)  schematic  1.13e-05  4.51e-06  0.00117  0.00201  4.55e-06
 ========================================  =========  ========  ========  =======  =======  ========
@@ -510,7 +534,7 @@ Magic extracts the wells of the drawn core as capacitance only, so the power-dow
 =========================  =======  =======  ======  ======  =======
 Current                    tt       ss_cold  ss_hot  ff_hot  ff_cold
 =========================  =======  =======  ======  ======  =======
-core devices (nA)          0.691    0.043    30.8    776     0.0707
+core devices (nA)          0.84     0.128    35.2    891     0.172
 p-well junction (nA)       0.00416  0.00413  0.516   0.368   0.00305
 deep n-well junction (nA)  0.00182  0.0017   0.713   0.713   0.0019
 =========================  =======  =======  ======  ======  =======
@@ -562,15 +586,15 @@ value.
 =================================================  ===============  ======  =======  ======  ======  =======
 Figure                                             Limit            tt      ss_cold  ss_hot  ff_hot  ff_cold
 =================================================  ===============  ======  =======  ======  ======  =======
-wake-up from the EN edge, vy 0.05 V (ns)           at most 200 ns   121     151      161     151     97.8
-wake-up from the EN edge, vy 0.1 V (ns)            at most 200 ns   74.9    85.5     87.2    88.8    67.8
-wake-up from the EN edge, vy 0.3 V (ns)            at most 200 ns   51.9    70.5     53.1    53.8    51.3
-step from 1 us at 0 V to 0.05 V (ns)               at most 200 ns   98.8    104      130     160     76.8
-step from 1 us at 0 V to 0.3 V (ns)                at most 200 ns   38.8    49.2     49.8    56.2    36.8
-iZ below final 50 ns after the step to 0.05 V (%)                   28.8    17.9     40.1    40.5    13.3
-iZ below final 50 ns after the step to 0.3 V (%)                    0.482   0.862    -0.892  2.5     0.06
-return from -0.3 V to 0.05 V (ns)                                   269     260      351     331     221
-lowest Z during enable, IREF present or late (V)   at least -0.3 V  -0.146  -0.101   -0.101  -0.17   -0.182
+wake-up from the EN edge, vy 0.05 V (ns)           at most 200 ns   86.5    174      122     144     77.2
+wake-up from the EN edge, vy 0.1 V (ns)            at most 200 ns   90.5    119      112     55.8    73.7
+wake-up from the EN edge, vy 0.3 V (ns)            at most 200 ns   74      95.5     87.7    64.8    61.7
+step from 1 us at 0 V to 0.05 V (ns)               at most 200 ns   84.2    123      118     155     62.2
+step from 1 us at 0 V to 0.3 V (ns)                at most 200 ns   63.8    56.2     82.8    70.8    49.8
+iZ below final 50 ns after the step to 0.05 V (%)                   32.2    22.1     44.2    43.3    12.2
+iZ below final 50 ns after the step to 0.3 V (%)                    2.44    1.36     -13.5   0.118   0.953
+return from -0.3 V to 0.05 V (ns)                                   280     270      357     315     234
+lowest Z during enable, IREF present or late (V)   at least -0.3 V  -0.144  -0.1     -0.1    -0.169  -0.181
 =================================================  ===============  ======  =======  ======  ======  =======
 
 From the extracted runs (`Runs`_).
@@ -637,52 +661,52 @@ fitted model, are kept in *Linearity and noise of the model* (``make linearity``
 
 .. begin generated: model
 
-=========================  ===========  ======================================================  ======  =======  ======  =======  =======
-Figure                     Unit         Meaning                                                 tt      ss_cold  ss_hot  ff_hot   ff_cold
-=========================  ===========  ======================================================  ======  =======  ======  =======  =======
-bw_error_pct               %            model bandwidth against the transistors, \|ratio - 1\|  1.127   5.197    0.7663  2.612    1.974
-f3db_transistors_mhz       MHz          bandwidth of the transistors in the same run, vy 0.3 V  38.1    49.22    29.71   27.96    45.91
-f3db_model_mhz             MHz          bandwidth of the model, vy 0.3 V                        38.52   51.77    29.48   28.69    46.81
-alpha                                   current gain from X to Z                                0.9956  0.9935   0.9948  0.9931   0.996
-z_offset_na                nA           Z current at zero X current                             33.71   34.81    40.54   99.32    34.34
-beta                                    voltage gain from Y to the open X port                  0.9942  0.993    0.992   0.9939   0.9945
-f_beta_mhz                 MHz          pole of the voltage gain's doublet                      122.9   60.72    37.18   105.4    428.3
-f_beta_zero_mhz            MHz          zero of the voltage gain's doublet                      113.4   72.51    36.2    95.14    254.5
-f_beta2_mhz                MHz          far pole of the voltage gain                            522.7   475.8    383.2   468.4    428.3
-offset_mv                  mV           offset of Vx at zero Vy and iX                          3.076   2.109    3.901   5        3.079
-rx_ohm                     ohm          resistance seen into X at low frequency                 30.87   60.88    42.9    35.86    23.13
-lx_uh                      uH           first inductive section of X                            10.26   12.48    0.5434  14.08    5.989
-rp_ohm                     ohm          resistance across lx                                    2406    1284     1905    2871     1668
-l2_uh                      uH           second inductive section of X                           0.7853  1.645    18.91   0.5317   0.8311
-r2_ohm                     ohm          resistance across l2                                    982.9   3236     3639    1590     1164
-cx_ff                      fF           capacitance across the X port                           189.9   306.4    210.8   193.1    182.6
-gy_us                      uS           conductance seen into Y                                 0.3253  3.795    0.2608  0.1859   0.2679
-cy_ff                      fF           capacitance at Y                                        127.8   84.27    130.4   128.3    125.7
-ro_mohm                    Mohm         resistance seen into Z                                  29.89   27.88    32.76   15.46    25.94
-co_ff                      fF           capacitance at Z                                        9.521   8.949    9.443   10.09    9.521
-f_d2_mhz                   MHz          pole pair of the mirror's diode node                    76.74   133.9    59.23   59.62    95.58
-q_d2                                    quality factor of that pole pair                        0.482   0.4068   0.4927  0.4925   0.4662
-f_zero_mhz                 MHz          right-half-plane zero of the current gain               182.9   108.6    135.1   167.2    239.4
-buffer_gain                             buffer gain, Z to OUT                                   0.9881  0.9883   0.984   0.9799   0.9903
-f_buffer_mhz               MHz          first pole of the buffer into 1 pF                      92.4    108.4    78.32   79.08    107.3
-f_buffer2_mhz              MHz          second pole of the buffer                               3711    1e+07    3168    3981     3940
-cgs_buffer_ff              fF           gate-source capacitance of the buffer's follower        191.4   161.6    197.8   216.6    187.7
-rx_load_kohm               kohm         Rx                                                      9.998   10.98    11.95   9.103    8.364
-rz_load_kohm               kohm         Rz                                                      4.999   5.491    5.976   4.552    4.182
-transfer_error_pct         %            worst \|iZ/iX - 1\|, 5 to 50 uA                         0.3733  0.5851   0.4371  1.3      0.3281
-follower_noise_nv          nV/sqrt(Hz)  noise of the follower pair, in series with X            13.07   10.66    17.95   15.88    9.834
-mirror_noise_pa            pA/sqrt(Hz)  noise current of the mirror into Z                      3.203   2.91     3.255   3.527    3.232
-buffer_noise_nv            nV/sqrt(Hz)  noise of the buffer, at its input                       6.119   4.938    7.795   7.809    4.942
-bias_noise_nv              nV/sqrt(Hz)  noise of the bias lines, at OUT                         31.19   23.41    38.29   42.41    26.43
-rx_noise_ratio                          Rx noise against 4kT Rx                                 0.9751  0.9252   0.9521  0.9754   0.9875
-rz_noise_ratio                          Rz noise against 4kT/Rz                                 0.9963  0.9984   0.9941  0.9956   0.9978
-noise_transistors_1mhz_nv  nV/sqrt(Hz)  noise at OUT at 1 MHz, transistors                      39.63   33.7     47.45   48.55    34.46
-noise_model_1mhz_nv        nV/sqrt(Hz)  noise at OUT at 1 MHz, model                            39.86   33.12    48.05   49.73    34.3
-noise_error_10mhz_pct      %            model noise against the transistors at 10 MHz           1.987   3.25     1.616   -0.0992  2.24
-noise_transistors_uv       uV           noise at OUT from 1 kHz to 100 MHz, transistors         220.8   208.1    259.7   238      189.9
-noise_model_uv             uV           noise at OUT from 1 kHz to 100 MHz, model               233.1   222      275     248.9    200.2
-fit_error_pct              %            worst error of the port fits below 100 MHz              2.785   7.919    3.178   3.473    2.413
-=========================  ===========  ======================================================  ======  =======  ======  =======  =======
+=========================  ===========  ======================================================  ======  =======  ======  ======  =======
+Figure                     Unit         Meaning                                                 tt      ss_cold  ss_hot  ff_hot  ff_cold
+=========================  ===========  ======================================================  ======  =======  ======  ======  =======
+bw_error_pct               %            model bandwidth against the transistors, \|ratio - 1\|  1.558   7.879    4.255   2.64    0.1369
+f3db_transistors_mhz       MHz          bandwidth of the transistors in the same run, vy 0.3 V  43.58   64.6     33.92   32.08   52.67
+f3db_model_mhz             MHz          bandwidth of the model, vy 0.3 V                        42.9    69.69    32.48   32.93   52.6
+alpha                                   current gain from X to Z                                0.9969  0.9962   0.9959  0.9933  0.9973
+z_offset_na                nA           Z current at zero X current                             55.98   78.43    60.13   102.8   57.34
+beta                                    voltage gain from Y to the open X port                  0.9942  0.993    0.992   0.9939  0.9945
+f_beta_mhz                 MHz          pole of the voltage gain's doublet                      117.1   70.12    37.19   99.87   418.2
+f_beta_zero_mhz            MHz          zero of the voltage gain's doublet                      108.3   87.03    36.2    90.62   248.3
+f_beta2_mhz                MHz          far pole of the voltage gain                            515     486      374.9   463.6   418.2
+offset_mv                  mV           offset of Vx at zero Vy and iX                          3.089   2.122    3.913   4.978   3.092
+rx_ohm                     ohm          resistance seen into X at low frequency                 30.77   60.6     42.8    35.85   23.11
+lx_uh                      uH           first inductive section of X                            9.987   11.89    0.7253  13.7    5.79
+rp_ohm                     ohm          resistance across lx                                    2490    1154     5415    2805    1719
+l2_uh                      uH           second inductive section of X                           0.6656  1.997    18.22   0.6762  0.7938
+r2_ohm                     ohm          resistance across l2                                    1220    2586     3587    2373    1024
+cx_ff                      fF           capacitance across the X port                           200.2   291.3    227     206.6   177.9
+gy_us                      uS           conductance seen into Y                                 0.3123  3.751    0.251   0.1899  0.2607
+cy_ff                      fF           capacitance at Y                                        125.6   105      127     119     127.3
+ro_mohm                    Mohm         resistance seen into Z                                  29.86   27.96    32.46   14.89   25.97
+co_ff                      fF           capacitance at Z                                        61.33   62.57    62.44   58.9    59.18
+f_d2_mhz                   MHz          pole pair of the mirror's diode node                    61.7    111.5    46.84   46.51   76.21
+q_d2                                    quality factor of that pole pair                        0.6029  0.4884   0.6147  0.6375  0.5938
+f_zero_mhz                 MHz          right-half-plane zero of the current gain               182.8   72.41    140.4   187     245.4
+buffer_gain                             buffer gain, Z to OUT                                   0.9881  0.9882   0.9839  0.9798  0.9903
+f_buffer_mhz               MHz          first pole of the buffer into 1 pF                      92.47   107.9    78.39   79.17   107.3
+f_buffer2_mhz              MHz          second pole of the buffer                               4176    1e+07    3598    4636    4438
+cgs_buffer_ff              fF           gate-source capacitance of the buffer's follower        191.5   161.9    197.8   216.6   187.7
+rx_load_kohm               kohm         Rx                                                      9.998   10.98    11.95   9.103   8.364
+rz_load_kohm               kohm         Rz                                                      4.999   5.491    5.976   4.552   4.182
+transfer_error_pct         %            worst \|iZ/iX - 1\|, 5 to 50 uA                         0.8062  1.191    0.7969  1.381   0.8732
+follower_noise_nv          nV/sqrt(Hz)  noise of the follower pair, in series with X            12.97   10.26    17.72   15.72   9.783
+mirror_noise_pa            pA/sqrt(Hz)  noise current of the mirror into Z                      3.629   3.252    3.663   3.907   3.647
+buffer_noise_nv            nV/sqrt(Hz)  noise of the buffer, at its input                       6.115   4.939    7.773   7.801   4.946
+bias_noise_nv              nV/sqrt(Hz)  noise of the bias lines, at OUT                         31.25   23.53    38.41   42.43   26.45
+rx_noise_ratio                          Rx noise against 4kT Rx                                 0.9643  0.8661   0.933   0.9622  0.9812
+rz_noise_ratio                          Rz noise against 4kT/Rz                                 0.9961  0.9983   0.9941  0.9956  0.9976
+noise_transistors_1mhz_nv  nV/sqrt(Hz)  noise at OUT at 1 MHz, transistors                      40.26   34.83    48.25   48.87   34.9
+noise_model_1mhz_nv        nV/sqrt(Hz)  noise at OUT at 1 MHz, model                            40.77   34.1     49.12   50.28   35.02
+noise_error_10mhz_pct      %            model noise against the transistors at 10 MHz           3.073   2.536    2.045   0.8392  3.684
+noise_transistors_uv       uV           noise at OUT from 1 kHz to 100 MHz, transistors         236     214.5    272.6   249     204.3
+noise_model_uv             uV           noise at OUT from 1 kHz to 100 MHz, model               242.6   231      281.8   254.9   209.7
+fit_error_pct              %            worst error of the port fits below 100 MHz              3.213   8.008    6.559   5.4     2.418
+=========================  ===========  ======================================================  ======  =======  ======  ======  =======
 
 From ``build/model-corners/model.txt``, the output of ``make model-corners``.
 
@@ -702,12 +726,12 @@ Every row not yet met and every part not yet built stands in the pending list, w
 
 .. begin generated: pending
 
-=================================  =================================================================================================================================================================================================================================================================================================================================================================================================================================================
+=================================  =================================================================================================================================================================================================================================================================================================================================================================================================================================================================
 Item                               Best figure and reason
-=================================  =================================================================================================================================================================================================================================================================================================================================================================================================================================================
-ccsense:spec:transfer_mismatch     7.8% at 3 sigma at tt (50 samples, extracted core; 6.9 to 9.8% over the corners in make mismatch) against 2%, out of reach after three recorded attempts; MP3/MP6 mismatch at the gm/I that the D2 pole needs, and 2% would take about 1000 um2 a PMOS with the D2 pole near 3 MHz; the bank is pfet_01v8_lvt (13.9 mV um) rather than pfet_01v8 (5.9 mV um) because pfet_01v8 would put D2 at 0.32 V at 60 uA and ss_cold, under the 0.55 V of X
-ccsense:spec:transfer_mismatch_50  3.9% at 3 sigma at tt (50 samples, extracted core; 3.3 to 5.1% over the corners in make mismatch) against 2%, out of reach after three recorded attempts; 1.6% needs PMOS units of L 3.2 um, which cut the bandwidth to 8.9 MHz at ss_hot; pfet_01v8 (5.9 mV um against 13.9 for pfet_01v8_lvt) would put D2 under X at ss_cold
-=================================  =================================================================================================================================================================================================================================================================================================================================================================================================================================================
+=================================  =================================================================================================================================================================================================================================================================================================================================================================================================================================================================
+ccsense:spec:transfer_mismatch     8.1% at 3 sigma at tt (50 samples, extracted core) against 2%, untrimmed, out of reach after three recorded attempts; MP3/MP6 mismatch at the gm/I that the D2 pole needs, 2% would take about 1000 um2 a PMOS with the D2 pole near 3 MHz, and the bank is pfet_01v8_lvt (13.9 mV um) because pfet_01v8 (5.9 mV um) would put D2 at 0.32 V at 60 uA and ss_cold, under the 0.55 V of X; the back-gate trim closes this spread, as the transfer_trimmed row shows
+ccsense:spec:transfer_mismatch_50  3.3% at 3 sigma at tt (50 samples, extracted core) against 2%, untrimmed, out of reach after three recorded attempts; 1.6% needs PMOS units of L 3.2 um, which cut the bandwidth to 8.9 MHz at ss_hot, and pfet_01v8 would put D2 under X at ss_cold; the back-gate trim closes this spread, as the transfer_trimmed row shows
+=================================  =================================================================================================================================================================================================================================================================================================================================================================================================================================================================
 
 .. end generated: pending
 

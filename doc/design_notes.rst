@@ -383,6 +383,16 @@ Re-firing the whole one-shot
    nine cases settle in 38 to 181 ns over the five corners (ss_hot with Y
    held at 0.05 V worst).
 
+Narrow splitter
+   The trim's one-weight splitter, a single device of W = 0.42 um and
+   L = 2 um, carried about 1.45 weights against its wider neighbours, from
+   the kit's narrow-width effect. The step between the two top codes was
+   0.27% of k at tt and 0.31% in two of five mismatch samples, against the
+   0.3% row (``trim_step``, schematic). At L = 3 um it carries close to one
+   weight, the weights of the first six bits read 1, 1.96, 2.84, 4.57, 7.37
+   and 13.6, and the largest step is 0.19% nominal and 0.25% at most over
+   ten samples at tt (extracted).
+
 Budgets missed
 --------------
 
