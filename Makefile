@@ -81,7 +81,8 @@ mismatch: build layout
 
 sweeps: crossings mismatch
 
-# trim search at every gain code and corner over 50 samples, written to doc/trim_codes.rst with failures counted
+# trim search at every gain code and corner over 50 samples, beside the gain bench's untrimmed figure in the
+# same samples, written to doc/trim_codes.rst with failures counted
 trim-codes: build layout
 	$(PYTHON) sweeps/trim_codes.py $(SWEEP_OPTIONS)
 
