@@ -12,6 +12,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function transfer bandwidth stability offset wakeup wakeup_rearm from_zero enable_z startup powerdown active xres recovery overrange supply noref gain bandwidth_gain gain_step model
 CORNER ?= tt
 SWEEP_OPTIONS ?=
+TRIM_SAMPLES ?= 50
+TRIM_JOBS ?= 3
 GDS := build/layout/ccsense_core.gds
 MODEL_TEXT := build/model-corners/model.txt
 MODEL_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
@@ -84,7 +86,7 @@ sweeps: crossings mismatch
 # trim search at every gain code and corner over 50 samples, beside the gain bench's untrimmed figure in the
 # same samples, written to doc/trim_codes.rst with failures counted
 trim-codes: build layout
-	$(PYTHON) sweeps/trim_codes.py $(SWEEP_OPTIONS)
+	TRIM_SAMPLES=$(TRIM_SAMPLES) TRIM_JOBS=$(TRIM_JOBS) $(PYTHON) sweeps/trim_codes.py $(SWEEP_OPTIONS)
 
 # the model bench at every corner, its output kept for the datasheet, failures too
 define run-model-corners

@@ -14,9 +14,10 @@ SWEEPS = {
     "crossings": {
         "config": "sweeps/crossings.toml",
         "corners_from": "sweeps/crossings.toml",
-        "benches": ["function", "transfer", "bandwidth", "offset", "wakeup", "stability", "startup", "recovery"],
+        "benches": ["function", "transfer", "bandwidth", "offset", "wakeup", "stability", "startup", "recovery",
+                    "gain", "bandwidth_gain"],
         "rows": ["function", "transfer", "transfer_fine", "bandwidth", "offset", "wakeup", "stability", "startup",
-                 "recovery"],
+                 "recovery", "gain", "y_current", "bandwidth_gain"],
         "options": [],
     },
     "mismatch": {

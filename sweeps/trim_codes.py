@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import os
 import re
 import statistics
 import subprocess
@@ -9,8 +10,8 @@ from tables import ROOT, netlists, number, own_corners, table
 DOC = ROOT / "doc" / "trim_codes.rst"
 CONFIG = "signoff/ccsense.toml"
 GAINS = (0, 1, 2, 3)
-SAMPLES = 50
-JOBS = "3"
+SAMPLES = int(os.environ.get("TRIM_SAMPLES", "50"))
+JOBS = os.environ.get("TRIM_JOBS", "3")
 
 RUN_FOLDER = re.compile(r"^(?P<corner>.+)_gain_(?P<gain>[0-9.]+)_sample_(?P<sample>\d+)$")
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
