@@ -417,6 +417,20 @@ These figures meet their rows but not the budgets that keep margin.
   spread.
 - noref_hold takes 68 to 141 ns against 200 ns, since the lift waits for
   its delay (*Light-load start*).
+- A gain step settles in 146 to 173 ns at ss_cold, ss_hot and ff_hot with Y
+  held at 0.05 V (``gain_step``, extracted core), against a 150 ns budget.
+  The core restarts from the kick's short pulse at 5 uA, where the D2 pole
+  is near 8 MHz.
+- The trimmed transfer reaches 1.37% at mean plus 3 sigma at ff_hot
+  (``transfer_trimmed``, 50 samples) and 1.1 to 1.4% over the four gain
+  codes there (``make trim-codes`` with five samples), against a 1% budget. The code is found at 27 C, and the leakage and
+  channel-length terms that appear at 125 C return on top of the trimmed
+  error, which the trim cannot follow.
+- The bandwidth at kG 0.5 and 2 falls to 23.1 MHz at ff_hot (extracted),
+  since kG 0.5 puts half the current into Z with the D2 load of kG 1 and
+  kG 2 adds four units to D2.
+- The largest trim step reaches 0.254% in one of 50 samples at tt
+  (``trim_step``), against a 0.25% budget and the 0.3% row.
 
 Transfer under mismatch
 -----------------------

@@ -593,7 +593,9 @@ marked schematic.
        Z units sit in an n-well of their own (NWZ) and the diode side in
        NWD, and the code sets NWZ - NWD within about +-40 mV. The search
        finds the code from the transfer at 5 and 50 uA at 27 C and 1.8 V.
-     - ``transfer_trimmed`` row at every corner, 50 samples.
+     - ``transfer_trimmed`` row at every corner, 50 samples: 0.50% (tt) to
+       1.37% (ff_hot) at mean plus 3 sigma, against 7.8% untrimmed at
+       5 uA.
    * - P3
      - serious
      - A binary DAC's own mismatch gives its MSB an error of 1.3 to 2.3
@@ -605,7 +607,8 @@ marked schematic.
        approximation on the sign of the summed error, which tolerates
        folds, followed by a local search of the nearby levels.
      - ``trim_step`` row (largest gap between neighbouring values of k,
-       50 samples at tt) and the trim range rows.
+       50 samples at tt): 0.25% at most. The trim range rows: -12.2% and
+       +12.5% at worst.
    * - P4
      - serious
      - D2 load. A trim feed on D2 and four more units at kG 2 take the
@@ -623,8 +626,9 @@ marked schematic.
        block would take the macro to 2.4 to 2.9 uA at ff_hot.
      - The control block is not part of this change. The core's own code
        logic is static, at L = 0.5 um, and an off group floats between two
-       off devices in power-down. The macro draws 1.16 uA at ff_hot at the
-       default code and 1.39 uA at kG 2 (schematic).
+       off devices in power-down. The macro draws 1.15 uA at ff_hot at the
+       default code (``make datasheet``) and 1.39 uA at kG 2 (a reduced deck,
+       schematic).
      - ``powerdown`` row at ff_hot.
    * - P6
      - moderate
@@ -632,8 +636,9 @@ marked schematic.
        found at kG 1 leaves the extra groups' mismatch untrimmed.
      - The well voltage acts on every active Z unit, and the chip keeps
        one trim code for each gain code.
-     - ``transfer_trimmed_gain2`` row at tt; ``make trim-codes`` for every
-       code and corner, recorded in *Trim at every gain code*.
+     - ``transfer_trimmed_gain2`` row at tt (0.49%); ``make trim-codes``
+       for every code and corner, recorded in *Trim at every gain code*
+       with five samples each.
    * - P7
      - moderate
      - A gain step from kG 0.5 to 2 puts 0.1 to 0.2 pC on D2 and lifts it

@@ -294,6 +294,15 @@ every block to its schematic where signoff/ccsense.toml names a layout.
 """
 
 
+def report(records, doc):
+    """Exit status of a sweep: every corner's problems printed, and 1 if there were any."""
+    problems = [f"{corner}: {problem}" for corner, record in records.items() for problem in record["problems"]]
+    for problem in problems:
+        print(f"error: {problem}", file=sys.stderr)
+    print(f"wrote {doc}")
+    return 1 if problems else 0
+
+
 def write_section(name, text):
     sections = {key: f"{key.capitalize()}\n{'-' * len(key)}\n\nNot run yet.\n" for key in SWEEPS}
     if DOC.exists():
@@ -314,11 +323,7 @@ def main(argv):
     render = crossings_text if name == "crossings" else mismatch_text
     write_section(name, render(sweep, records, corners))
 
-    problems = [f"{corner}: {problem}" for corner, record in records.items() for problem in record["problems"]]
-    for problem in problems:
-        print(f"error: {problem}", file=sys.stderr)
-    print(f"wrote {DOC}")
-    return 1 if problems else 0
+    return report(records, DOC)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import statistics
 import subprocess
 import sys
 
-from tables import ROOT, netlists, number, own_corners, table
+from tables import ROOT, netlists, number, own_corners, report, table
 
 DOC = ROOT / "doc" / "trim_codes.rst"
 CONFIG = "signoff/ccsense.toml"
@@ -171,11 +171,7 @@ def main(argv):
     text = document(records)
     DOC.write_text(text)
 
-    problems = [f"{corner}: {problem}" for corner, record in records.items() for problem in record["problems"]]
-    for problem in problems:
-        print(f"error: {problem}", file=sys.stderr)
-    print(f"wrote {DOC}")
-    return 1 if problems else 0
+    return report(records, DOC)
 
 
 if __name__ == "__main__":

@@ -56,13 +56,13 @@ The conveyor core is drawn (layout/ccsense_core.tcl) and signed off on its extra
 | y_current, largest \|iY\|/iX from 5 to 50 uA over the four codes (%) | 5 | 1.06 | 3.90 | 3.45 | 2.72 | 0.93 | |
 | bandwidth_gain, lowest over the four codes, vy 0.3 V (MHz) | at least 20 | 32.1 | 41.4 | 24.7 | 23.1 | 38.6 | |
 | gain_step, slowest of nine cases (ns) | 200 | 116 | 168 | 173 | 146 | 110 | |
-| transfer_trimmed, 3 sigma, kG 1 (%) | 2 | TTT | TTSC | TTSH | TTFH | TTFC | |
-| transfer_trimmed_gain2, 3 sigma, kG 2 (%) | 2 at tt | TTG2 | | | | | |
-| trim_step, largest step between codes, any sample (%) | 0.3 at tt | TSTEP | | | | | |
-| trim_range_low and trim_range_high, at 5 uA (%) | -10 and +10 at tt | TRANGE | | | | | |
+| transfer_trimmed, 3 sigma, kG 1 (%) | 2 | 0.50 | 0.88 | 0.55 | 1.37 | 0.74 | |
+| transfer_trimmed_gain2, 3 sigma, kG 2 (%) | 2 at tt | 0.49 | | | | | |
+| trim_step, largest step between codes, any sample (%) | 0.3 at tt | 0.25 | | | | | |
+| trim_range_low and trim_range_high, at 5 uA (%) | -10 and +10 at tt | -12.2 and +12.5 at worst | | | | | |
 | xres, stretch, \|rx\| at 1 kHz from 5 to 50 uA (ohm) | 20 | 224 | 141 | 235 | 297 | 337 | 31 at 30 uA |
 | transfer_fine, stretch (%) | 0.5 | 0.48 | 0.53 | 0.40 | 0.84 | 0.56 | |
-| transfer_trimmed_fine, stretch, 3 sigma (%) | 0.5 at tt | TTFINE | | | | | |
+| transfer_trimmed_fine, stretch, 3 sigma (%) | 0.5 at tt | 0.502 (missed) | | | | | |
 | model_bandwidth, \|model / transistors - 1\| of the bandwidth (%) | 10 at tt | | | | | | 1.6 |
 | model_rx, X resistance of the model at vy 0.3 V (ohm) | 200 at tt | | | | | | 31 |
 
