@@ -115,41 +115,47 @@ its limit names a corner, and a stretch row gates nothing.
 
 .. begin generated: rows
 
-====================  ===========================  ================================================================================================================================================================================================================================================================================================
-Row                   Limit                        Definition
-====================  ===========================  ================================================================================================================================================================================================================================================================================================
-function              at most 0                    checks missed by the whole macro in a transient from enable through a staircase on Y
-function_tt           at most 0 at tt              checks missed by the whole macro in a transient from enable through a staircase on Y
-transfer              at most 2 %                  Z/X current transfer, worst \|iZ/iX - 1\| for X currents of 5 to 50 uA
-transfer_fine         at most 0.5 %, stretch       Z/X current transfer, worst \|iZ/iX - 1\| for X currents of 5 to 50 uA
-bandwidth             at least 20 MHz              -3 dB bandwidth from the Y source to the buffer output with a 1 pF load, vy 0.3 V
-offset                at least -10, at most 10 mV  X-to-Y offset, untrimmed, mean plus and minus 3 sigma of mismatch, vy 0.05, 0.5 V, 50 mismatch samples
-transfer_mismatch     at least -2, at most 2 %     Z/X current transfer error at 5 uA, mean plus and minus 3 sigma of mismatch, 50 mismatch samples
-transfer_mismatch_50  at least -2, at most 2 %     Z/X current transfer error at 50 uA, mean plus and minus 3 sigma of mismatch, 50 mismatch samples
-wakeup                at most 200 ns               from the enable edge until the Z current stays within 1% of its final value, vy 0.3 V
-wakeup_rearm          at most 200 ns               from the enable edge that ends a 5 ns low pulse until the Z current stays within 1% of its final value, vy 0.3 V
-wakeup_low            at most 200 ns               from the enable edge at the bottom of the Y range until the Z current stays within 1% of its final value, vy 0.05, 0.1 V
-from_zero             at most 200 ns               from the step of the Y source that ends a rest of 1 us at 0 V after enable, until the Z current stays within 1% of its final value, vy 0.05, 0.3 V
-enable_z              at least -0.3 V              lowest voltage of Z, the core's output node, from the enable edge to 1 us after it, with IREF present or arriving 10 or 500 ns after the edge, vy 0.05, 0.3 V
-enable_z_device       at most 1.95 V               largest voltage between two terminals of any 1.8 V device on Z (MP6C, the buffer's follower and bootstrap cascode) from power-down through the enable edge, with IREF present or arriving 10 or 500 ns after it, within the 1.95 V to which the kit holds its 1.8 V models valid, vy 0.05, 0.3 V
-recovery              at most 200 ns               from the edge that returns Y to 0.3 V after 1 us at -0.3 V until the Z current stays within 1% of its final value, vy 0.3 V
-overrange             at most 200 ns               from the edge that returns the Y source to 0.3 V after 1 us at VDD until the Z current stays within 1% of its final value
-stability             at most 1 dB                 peaking of the responses from the Y source to X and to the buffer output, the start-up kick loop included at 0.01 V, vy 0.01, 0.05, 0.5 V
-startup               at most 10 mV                \|Vx - Vy\| after a slow supply ramp with EN high, so a conveyor left in its zero-current state fails, vy 0.05, 0.5 V
-powerdown             at most 3 uA at ff_hot       supply current with EN low, taken from a transient, bench reference current excluded, vy 0.5 V
-active                at most 0.6 mA at tt         supply current with EN high, taken from a transient, bench reference current excluded, vy 0.5 V
-supply_rejection      at most -30 dB               gain from ripple at the VDD pin to OUT at 1 MHz, vy 0.3 V; -30 dB keeps 100 mV of ripple within 3.2 mV at OUT, under 1.5% of the 0.225 V span
-xres                  at most 20 ohm, stretch      small-signal resistance seen into X with Y held, worst over 5 to 50 uA
-aid_off               at most -150 mV at ss_hot    gate-source voltage of the slew aid's follower MN32 at light load, mean plus 3 sigma of mismatch, vy 0, 0.01 V, 50 mismatch samples
-noref                 at least -10, at most 10 mV  VDD - OUT at the end of each plateau of a staircase on Y with IREF open and EN high, worst either way
-noref_hold            at most 200 ns               from the enable edge with IREF open until OUT stays within 50 mV below VDD, within the wake-up row's 200 ns
-model_bandwidth       at most 10 % at tt           \|model bandwidth / transistor bandwidth - 1\|, model fitted to block benches run at the same corner
-model_rx              at most 200 ohm at tt        X resistance of the fitted model at vy 0.3 V; 200 ohm is 2% of Rx, so the X voltage under load stays within the transfer row's 2%
-gain                  at most 2 %                  worst \|iZ/(kG iX) - 1\| from 5 to 50 uA at each gain code, kG = (code + 1)/2, with the mid trim code
-y_current             at most 5 %                  largest \|iY\|/iX from 5 to 50 uA at each gain code; 5% through the 1 kohm source is 0.6% of gain
-bandwidth_gain        at least 20 MHz              -3 dB bandwidth from the Y source to the buffer output with a 1 pF load at each gain code, vy 0.3 V
-gain_step             at most 200 ns               from the edge of the gain code until iZ stays within 1% of its new value; steps kG 0.5 to 2, 2 to 0.5 and 1 to 2, each with Y leaving a 1 us rest at 0 V for 0.05 or 0.3 V at the same edge, or held at 0.05 V
-====================  ===========================  ================================================================================================================================================================================================================================================================================================
+======================  ===================================================  ================================================================================================================================================================================================================================================================================================
+Row                     Limit                                                Definition
+======================  ===================================================  ================================================================================================================================================================================================================================================================================================
+function                at most 0                                            checks missed by the whole macro in a transient from enable through a staircase on Y
+function_tt             at most 0 at tt                                      checks missed by the whole macro in a transient from enable through a staircase on Y
+transfer                at most 2 %                                          Z/X current transfer, worst \|iZ/iX - 1\| for X currents of 5 to 50 uA
+transfer_fine           at most 0.5 %, stretch                               Z/X current transfer, worst \|iZ/iX - 1\| for X currents of 5 to 50 uA
+bandwidth               at least 20 MHz                                      -3 dB bandwidth from the Y source to the buffer output with a 1 pF load, vy 0.3 V
+offset                  at least -10, at most 10 mV                          X-to-Y offset, untrimmed, mean plus and minus 3 sigma of mismatch, vy 0.05, 0.5 V, 50 mismatch samples
+transfer_mismatch       at least -2, at most 2 %                             Z/X current transfer error at 5 uA, mean plus and minus 3 sigma of mismatch, 50 mismatch samples
+transfer_mismatch_50    at least -2, at most 2 %                             Z/X current transfer error at 50 uA, mean plus and minus 3 sigma of mismatch, 50 mismatch samples
+wakeup                  at most 200 ns                                       from the enable edge until the Z current stays within 1% of its final value, vy 0.3 V
+wakeup_rearm            at most 200 ns                                       from the enable edge that ends a 5 ns low pulse until the Z current stays within 1% of its final value, vy 0.3 V
+wakeup_low              at most 200 ns                                       from the enable edge at the bottom of the Y range until the Z current stays within 1% of its final value, vy 0.05, 0.1 V
+from_zero               at most 200 ns                                       from the step of the Y source that ends a rest of 1 us at 0 V after enable, until the Z current stays within 1% of its final value, vy 0.05, 0.3 V
+enable_z                at least -0.3 V                                      lowest voltage of Z, the core's output node, from the enable edge to 1 us after it, with IREF present or arriving 10 or 500 ns after the edge, vy 0.05, 0.3 V
+enable_z_device         at most 1.95 V                                       largest voltage between two terminals of any 1.8 V device on Z (MP6C, the buffer's follower and bootstrap cascode) from power-down through the enable edge, with IREF present or arriving 10 or 500 ns after it, within the 1.95 V to which the kit holds its 1.8 V models valid, vy 0.05, 0.3 V
+recovery                at most 200 ns                                       from the edge that returns Y to 0.3 V after 1 us at -0.3 V until the Z current stays within 1% of its final value, vy 0.3 V
+overrange               at most 200 ns                                       from the edge that returns the Y source to 0.3 V after 1 us at VDD until the Z current stays within 1% of its final value
+stability               at most 1 dB                                         peaking of the responses from the Y source to X and to the buffer output, the start-up kick loop included at 0.01 V, vy 0.01, 0.05, 0.5 V
+startup                 at most 10 mV                                        \|Vx - Vy\| after a slow supply ramp with EN high, so a conveyor left in its zero-current state fails, vy 0.05, 0.5 V
+powerdown               at most 3 uA at ff_hot                               supply current with EN low, taken from a transient, bench reference current excluded, vy 0.5 V
+active                  at most 0.6 mA at tt                                 supply current with EN high, taken from a transient, bench reference current excluded, vy 0.5 V
+supply_rejection        at most -30 dB                                       gain from ripple at the VDD pin to OUT at 1 MHz, vy 0.3 V; -30 dB keeps 100 mV of ripple within 3.2 mV at OUT, under 1.5% of the 0.225 V span
+xres                    at most 20 ohm, stretch                              small-signal resistance seen into X with Y held, worst over 5 to 50 uA
+aid_off                 at most -150 mV at ss_hot                            gate-source voltage of the slew aid's follower MN32 at light load, mean plus 3 sigma of mismatch, vy 0, 0.01 V, 50 mismatch samples
+noref                   at least -10, at most 10 mV                          VDD - OUT at the end of each plateau of a staircase on Y with IREF open and EN high, worst either way
+noref_hold              at most 200 ns                                       from the enable edge with IREF open until OUT stays within 50 mV below VDD, within the wake-up row's 200 ns
+model_bandwidth         at most 10 % at tt                                   \|model bandwidth / transistor bandwidth - 1\|, model fitted to block benches run at the same corner
+model_rx                at most 200 ohm at tt                                X resistance of the fitted model at vy 0.3 V; 200 ohm is 2% of Rx, so the X voltage under load stays within the transfer row's 2%
+transfer_trimmed        at most 2 % at tt, ss_cold, ss_hot, ff_hot, ff_cold  worst \|iZ/(kG iX) - 1\| from 5 to 50 uA at the corner with the trim code that the search found at 27 C and 1.8 V, default gain code, mean plus 3 sigma, 50 mismatch samples
+transfer_trimmed_gain2  at most 2 % at tt                                    as transfer_trimmed, at kG 2, 50 mismatch samples
+transfer_trimmed_fine   at most 0.5 % at tt, stretch                         as transfer_trimmed, against the stretch limit of 0.5%, 50 mismatch samples
+trim_step               at most 0.3 % at tt                                  largest gap between neighbouring values of k over all 512 trim codes at 5 uA, in % of k at the mid code, every sample, 50 mismatch samples
+trim_range_low          at most -10 % at tt                                  k at the lowest trim code against k at the mid code, at 5 uA, every sample, 50 mismatch samples
+trim_range_high         at least 10 % at tt                                  k at the highest trim code against k at the mid code, at 5 uA, every sample, 50 mismatch samples
+gain                    at most 2 %                                          worst \|iZ/(kG iX) - 1\| from 5 to 50 uA at each gain code, kG = (code + 1)/2, with the mid trim code
+y_current               at most 5 %                                          largest \|iY\|/iX from 5 to 50 uA at each gain code; 5% through the 1 kohm source is 0.6% of gain
+bandwidth_gain          at least 20 MHz                                      -3 dB bandwidth from the Y source to the buffer output with a 1 pF load at each gain code, vy 0.3 V
+gain_step               at most 200 ns                                       from the edge of the gain code until iZ stays within 1% of its new value; steps kG 0.5 to 2, 2 to 0.5 and 1 to 2, each with Y leaving a 1 us rest at 0 V for 0.05 or 0.3 V at the same edge, or held at 0.05 V
+======================  ===================================================  ================================================================================================================================================================================================================================================================================================
 
 .. end generated: rows
 
@@ -161,195 +167,225 @@ column holds the macromodel's figure where the model gives one.
 
 **tt** (1.8 V, 27 C), from the schematic and extracted runs at tt (`Runs`_)
 
-====================  ===========================  ============  ============  =====
-Row                   Limit                        Schematic     Extracted     Model
-====================  ===========================  ============  ============  =====
-function              at most 0                    0             0
-function_tt           at most 0 at tt              0             0
-transfer              at most 2 %                  0.475         0.475
-transfer_fine         at most 0.5 %, stretch       0.475         0.475
-bandwidth             at least 20 MHz              43.6          43.6          42.9
-offset                at least -10, at most 10 mV  not run       not run
-transfer_mismatch     at least -2, at most 2 %     not run       not run
-transfer_mismatch_50  at least -2, at most 2 %     not run       not run
-wakeup                at most 200 ns               64.2          74
-wakeup_rearm          at most 200 ns               58.5          65.4
-wakeup_low            at most 200 ns               121           90.5
-from_zero             at most 200 ns               112           84.2
-enable_z              at least -0.3 V              -0.145        -0.144
-enable_z_device       at most 1.95 V               1.83          1.82
-recovery              at most 200 ns               82.2          119
-overrange             at most 200 ns               37.8          38.2
-stability             at most 1 dB                 0             0
-startup               at most 10 mV                2.97          2.97
-powerdown             at most 3 uA at ff_hot       0.0012        0.0012
-active                at most 0.6 mA at tt         0.337         0.337
-supply_rejection      at most -30 dB               -38.8         -39.4
-xres                  at most 20 ohm, stretch      224 (missed)  224 (missed)
-aid_off               at most -150 mV at ss_hot    not run       not run
-noref                 at least -10, at most 10 mV  -0.000861     -0.000718
-noref_hold            at most 200 ns               94.7          93.4
-model_bandwidth       at most 10 % at tt           model only    model only    1.56
-model_rx              at most 200 ohm at tt        model only    model only    30.8
-gain                  at most 2 %                  not run       not run
-y_current             at most 5 %                  not run       not run
-bandwidth_gain        at least 20 MHz              not run       not run
-gain_step             at most 200 ns               not run       not run
-====================  ===========================  ============  ============  =====
+======================  ===================================================  ============  ============  =====
+Row                     Limit                                                Schematic     Extracted     Model
+======================  ===================================================  ============  ============  =====
+function                at most 0                                            0             0
+function_tt             at most 0 at tt                                      0             0
+transfer                at most 2 %                                          0.475         0.475
+transfer_fine           at most 0.5 %, stretch                               0.475         0.475
+bandwidth               at least 20 MHz                                      43.6          43.6          42.9
+offset                  at least -10, at most 10 mV                          not run       not run
+transfer_mismatch       at least -2, at most 2 %                             not run       not run
+transfer_mismatch_50    at least -2, at most 2 %                             not run       not run
+wakeup                  at most 200 ns                                       64.2          74
+wakeup_rearm            at most 200 ns                                       58.5          65.4
+wakeup_low              at most 200 ns                                       121           90.5
+from_zero               at most 200 ns                                       112           84.2
+enable_z                at least -0.3 V                                      -0.145        -0.144
+enable_z_device         at most 1.95 V                                       1.83          1.82
+recovery                at most 200 ns                                       82.2          119
+overrange               at most 200 ns                                       37.8          38.2
+stability               at most 1 dB                                         0             0
+startup                 at most 10 mV                                        2.97          2.97
+powerdown               at most 3 uA at ff_hot                               0.0012        0.0012
+active                  at most 0.6 mA at tt                                 0.337         0.337
+supply_rejection        at most -30 dB                                       -38.8         -39.4
+xres                    at most 20 ohm, stretch                              224 (missed)  224 (missed)
+aid_off                 at most -150 mV at ss_hot                            not run       not run
+noref                   at least -10, at most 10 mV                          -0.000861     -0.000718
+noref_hold              at most 200 ns                                       94.7          93.4
+model_bandwidth         at most 10 % at tt                                   model only    model only    1.56
+model_rx                at most 200 ohm at tt                                model only    model only    30.8
+transfer_trimmed        at most 2 % at tt, ss_cold, ss_hot, ff_hot, ff_cold  not run       not run
+transfer_trimmed_gain2  at most 2 % at tt                                    not run       not run
+transfer_trimmed_fine   at most 0.5 % at tt, stretch                         not run       not run
+trim_step               at most 0.3 % at tt                                  not run       not run
+trim_range_low          at most -10 % at tt                                  not run       not run
+trim_range_high         at least 10 % at tt                                  not run       not run
+gain                    at most 2 %                                          not run       not run
+y_current               at most 5 %                                          not run       not run
+bandwidth_gain          at least 20 MHz                                      not run       not run
+gain_step               at most 200 ns                                       not run       not run
+======================  ===================================================  ============  ============  =====
 
 **ss_cold** (1.7 V, -40 C), from the schematic and extracted runs at ss_cold (`Runs`_)
 
-====================  ===========================  ==============  ==============  =====
-Row                   Limit                        Schematic       Extracted       Model
-====================  ===========================  ==============  ==============  =====
-function              at most 0                    0               0
-function_tt           at most 0 at tt              0               0
-transfer              at most 2 %                  0.528           0.528
-transfer_fine         at most 0.5 %, stretch       0.528 (missed)  0.528 (missed)
-bandwidth             at least 20 MHz              63.3            64.6            69.7
-offset                at least -10, at most 10 mV  not run         not run
-transfer_mismatch     at least -2, at most 2 %     not run         not run
-transfer_mismatch_50  at least -2, at most 2 %     not run         not run
-wakeup                at most 200 ns               84.2            95.5
-wakeup_rearm          at most 200 ns               79.6            81
-wakeup_low            at most 200 ns               130             174
-from_zero             at most 200 ns               80.8            123
-enable_z              at least -0.3 V              -0.1            -0.1
-enable_z_device       at most 1.95 V               1.7             1.7
-recovery              at most 200 ns               76.2            115
-overrange             at most 200 ns               23.2            19.8
-stability             at most 1 dB                 0.00711         0.000591
-startup               at most 10 mV                4.23            4.23
-powerdown             at most 3 uA at ff_hot       0.000213        0.000213
-active                at most 0.6 mA at tt         0.307           0.307
-supply_rejection      at most -30 dB               -35.1           -35.6
-xres                  at most 20 ohm, stretch      141 (missed)    141 (missed)
-aid_off               at most -150 mV at ss_hot    not run         not run
-noref                 at least -10, at most 10 mV  -0.00132        -0.000801
-noref_hold            at most 200 ns               112             112
-model_bandwidth       at most 10 % at tt           model only      model only      7.88
-model_rx              at most 200 ohm at tt        model only      model only      60.6
-gain                  at most 2 %                  not run         not run
-y_current             at most 5 %                  not run         not run
-bandwidth_gain        at least 20 MHz              not run         not run
-gain_step             at most 200 ns               not run         not run
-====================  ===========================  ==============  ==============  =====
+======================  ===================================================  ==============  ==============  =====
+Row                     Limit                                                Schematic       Extracted       Model
+======================  ===================================================  ==============  ==============  =====
+function                at most 0                                            0               0
+function_tt             at most 0 at tt                                      0               0
+transfer                at most 2 %                                          0.528           0.528
+transfer_fine           at most 0.5 %, stretch                               0.528 (missed)  0.528 (missed)
+bandwidth               at least 20 MHz                                      63.3            64.6            69.7
+offset                  at least -10, at most 10 mV                          not run         not run
+transfer_mismatch       at least -2, at most 2 %                             not run         not run
+transfer_mismatch_50    at least -2, at most 2 %                             not run         not run
+wakeup                  at most 200 ns                                       84.2            95.5
+wakeup_rearm            at most 200 ns                                       79.6            81
+wakeup_low              at most 200 ns                                       130             174
+from_zero               at most 200 ns                                       80.8            123
+enable_z                at least -0.3 V                                      -0.1            -0.1
+enable_z_device         at most 1.95 V                                       1.7             1.7
+recovery                at most 200 ns                                       76.2            115
+overrange               at most 200 ns                                       23.2            19.8
+stability               at most 1 dB                                         0.00711         0.000591
+startup                 at most 10 mV                                        4.23            4.23
+powerdown               at most 3 uA at ff_hot                               0.000213        0.000213
+active                  at most 0.6 mA at tt                                 0.307           0.307
+supply_rejection        at most -30 dB                                       -35.1           -35.6
+xres                    at most 20 ohm, stretch                              141 (missed)    141 (missed)
+aid_off                 at most -150 mV at ss_hot                            not run         not run
+noref                   at least -10, at most 10 mV                          -0.00132        -0.000801
+noref_hold              at most 200 ns                                       112             112
+model_bandwidth         at most 10 % at tt                                   model only      model only      7.88
+model_rx                at most 200 ohm at tt                                model only      model only      60.6
+transfer_trimmed        at most 2 % at tt, ss_cold, ss_hot, ff_hot, ff_cold  not run         not run
+transfer_trimmed_gain2  at most 2 % at tt                                    not run         not run
+transfer_trimmed_fine   at most 0.5 % at tt, stretch                         not run         not run
+trim_step               at most 0.3 % at tt                                  not run         not run
+trim_range_low          at most -10 % at tt                                  not run         not run
+trim_range_high         at least 10 % at tt                                  not run         not run
+gain                    at most 2 %                                          not run         not run
+y_current               at most 5 %                                          not run         not run
+bandwidth_gain          at least 20 MHz                                      not run         not run
+gain_step               at most 200 ns                                       not run         not run
+======================  ===================================================  ==============  ==============  =====
 
 **ss_hot** (1.7 V, 125 C), from the schematic and extracted runs at ss_hot (`Runs`_)
 
-====================  ===========================  ============  ============  =====
-Row                   Limit                        Schematic     Extracted     Model
-====================  ===========================  ============  ============  =====
-function              at most 0                    0             0
-function_tt           at most 0 at tt              0             0
-transfer              at most 2 %                  0.404         0.402
-transfer_fine         at most 0.5 %, stretch       0.404         0.402
-bandwidth             at least 20 MHz              34.5          33.9          32.5
-offset                at least -10, at most 10 mV  not run       not run
-transfer_mismatch     at least -2, at most 2 %     not run       not run
-transfer_mismatch_50  at least -2, at most 2 %     not run       not run
-wakeup                at most 200 ns               76            87.7
-wakeup_rearm          at most 200 ns               61.6          72.1
-wakeup_low            at most 200 ns               158           122
-from_zero             at most 200 ns               150           118
-enable_z              at least -0.3 V              -0.101        -0.1
-enable_z_device       at most 1.95 V               1.72          1.72
-recovery              at most 200 ns               109           147
-overrange             at most 200 ns               47.2          48.8
-stability             at most 1 dB                 0             0
-startup               at most 10 mV                3.5           3.5
-powerdown             at most 3 uA at ff_hot       0.0441        0.044
-active                at most 0.6 mA at tt         0.301         0.301
-supply_rejection      at most -30 dB               -37           -37.6
-xres                  at most 20 ohm, stretch      235 (missed)  235 (missed)
-aid_off               at most -150 mV at ss_hot    not run       not run
-noref                 at least -10, at most 10 mV  0.00387       0.00385
-noref_hold            at most 200 ns               144           147
-model_bandwidth       at most 10 % at tt           model only    model only    4.26
-model_rx              at most 200 ohm at tt        model only    model only    42.8
-gain                  at most 2 %                  not run       not run
-y_current             at most 5 %                  not run       not run
-bandwidth_gain        at least 20 MHz              not run       not run
-gain_step             at most 200 ns               not run       not run
-====================  ===========================  ============  ============  =====
+======================  ===================================================  ============  ============  =====
+Row                     Limit                                                Schematic     Extracted     Model
+======================  ===================================================  ============  ============  =====
+function                at most 0                                            0             0
+function_tt             at most 0 at tt                                      0             0
+transfer                at most 2 %                                          0.404         0.402
+transfer_fine           at most 0.5 %, stretch                               0.404         0.402
+bandwidth               at least 20 MHz                                      34.5          33.9          32.5
+offset                  at least -10, at most 10 mV                          not run       not run
+transfer_mismatch       at least -2, at most 2 %                             not run       not run
+transfer_mismatch_50    at least -2, at most 2 %                             not run       not run
+wakeup                  at most 200 ns                                       76            87.7
+wakeup_rearm            at most 200 ns                                       61.6          72.1
+wakeup_low              at most 200 ns                                       158           122
+from_zero               at most 200 ns                                       150           118
+enable_z                at least -0.3 V                                      -0.101        -0.1
+enable_z_device         at most 1.95 V                                       1.72          1.72
+recovery                at most 200 ns                                       109           147
+overrange               at most 200 ns                                       47.2          48.8
+stability               at most 1 dB                                         0             0
+startup                 at most 10 mV                                        3.5           3.5
+powerdown               at most 3 uA at ff_hot                               0.0441        0.044
+active                  at most 0.6 mA at tt                                 0.301         0.301
+supply_rejection        at most -30 dB                                       -37           -37.6
+xres                    at most 20 ohm, stretch                              235 (missed)  235 (missed)
+aid_off                 at most -150 mV at ss_hot                            not run       not run
+noref                   at least -10, at most 10 mV                          0.00387       0.00385
+noref_hold              at most 200 ns                                       144           147
+model_bandwidth         at most 10 % at tt                                   model only    model only    4.26
+model_rx                at most 200 ohm at tt                                model only    model only    42.8
+transfer_trimmed        at most 2 % at tt, ss_cold, ss_hot, ff_hot, ff_cold  not run       not run
+transfer_trimmed_gain2  at most 2 % at tt                                    not run       not run
+transfer_trimmed_fine   at most 0.5 % at tt, stretch                         not run       not run
+trim_step               at most 0.3 % at tt                                  not run       not run
+trim_range_low          at most -10 % at tt                                  not run       not run
+trim_range_high         at least 10 % at tt                                  not run       not run
+gain                    at most 2 %                                          not run       not run
+y_current               at most 5 %                                          not run       not run
+bandwidth_gain          at least 20 MHz                                      not run       not run
+gain_step               at most 200 ns                                       not run       not run
+======================  ===================================================  ============  ============  =====
 
 **ff_hot** (1.9 V, 125 C), from the schematic and extracted runs at ff_hot (`Runs`_)
 
-====================  ===========================  ==============  ==============  =====
-Row                   Limit                        Schematic       Extracted       Model
-====================  ===========================  ==============  ==============  =====
-function              at most 0                    0               0
-function_tt           at most 0 at tt              0               0
-transfer              at most 2 %                  0.844           0.843
-transfer_fine         at most 0.5 %, stretch       0.844 (missed)  0.843 (missed)
-bandwidth             at least 20 MHz              31              32.1            32.9
-offset                at least -10, at most 10 mV  not run         not run
-transfer_mismatch     at least -2, at most 2 %     not run         not run
-transfer_mismatch_50  at least -2, at most 2 %     not run         not run
-wakeup                at most 200 ns               43.3            64.8
-wakeup_rearm          at most 200 ns               48.7            55.2
-wakeup_low            at most 200 ns               152             144
-from_zero             at most 200 ns               160             155
-enable_z              at least -0.3 V              -0.17           -0.169
-enable_z_device       at most 1.95 V               1.92            1.92
-recovery              at most 200 ns               89.2            124
-overrange             at most 200 ns               42.2            42.8
-stability             at most 1 dB                 0               0
-startup               at most 10 mV                5.07            5.07
-powerdown             at most 3 uA at ff_hot       1.15            1.15
-active                at most 0.6 mA at tt         0.366           0.366
-supply_rejection      at most -30 dB               -37.5           -37.9
-xres                  at most 20 ohm, stretch      297 (missed)    297 (missed)
-aid_off               at most -150 mV at ss_hot    not run         not run
-noref                 at least -10, at most 10 mV  0.00616         0.00606
-noref_hold            at most 200 ns               115             130
-model_bandwidth       at most 10 % at tt           model only      model only      2.64
-model_rx              at most 200 ohm at tt        model only      model only      35.9
-gain                  at most 2 %                  not run         not run
-y_current             at most 5 %                  not run         not run
-bandwidth_gain        at least 20 MHz              not run         not run
-gain_step             at most 200 ns               not run         not run
-====================  ===========================  ==============  ==============  =====
+======================  ===================================================  ==============  ==============  =====
+Row                     Limit                                                Schematic       Extracted       Model
+======================  ===================================================  ==============  ==============  =====
+function                at most 0                                            0               0
+function_tt             at most 0 at tt                                      0               0
+transfer                at most 2 %                                          0.844           0.843
+transfer_fine           at most 0.5 %, stretch                               0.844 (missed)  0.843 (missed)
+bandwidth               at least 20 MHz                                      31              32.1            32.9
+offset                  at least -10, at most 10 mV                          not run         not run
+transfer_mismatch       at least -2, at most 2 %                             not run         not run
+transfer_mismatch_50    at least -2, at most 2 %                             not run         not run
+wakeup                  at most 200 ns                                       43.3            64.8
+wakeup_rearm            at most 200 ns                                       48.7            55.2
+wakeup_low              at most 200 ns                                       152             144
+from_zero               at most 200 ns                                       160             155
+enable_z                at least -0.3 V                                      -0.17           -0.169
+enable_z_device         at most 1.95 V                                       1.92            1.92
+recovery                at most 200 ns                                       89.2            124
+overrange               at most 200 ns                                       42.2            42.8
+stability               at most 1 dB                                         0               0
+startup                 at most 10 mV                                        5.07            5.07
+powerdown               at most 3 uA at ff_hot                               1.15            1.15
+active                  at most 0.6 mA at tt                                 0.366           0.366
+supply_rejection        at most -30 dB                                       -37.5           -37.9
+xres                    at most 20 ohm, stretch                              297 (missed)    297 (missed)
+aid_off                 at most -150 mV at ss_hot                            not run         not run
+noref                   at least -10, at most 10 mV                          0.00616         0.00606
+noref_hold              at most 200 ns                                       115             130
+model_bandwidth         at most 10 % at tt                                   model only      model only      2.64
+model_rx                at most 200 ohm at tt                                model only      model only      35.9
+transfer_trimmed        at most 2 % at tt, ss_cold, ss_hot, ff_hot, ff_cold  not run         not run
+transfer_trimmed_gain2  at most 2 % at tt                                    not run         not run
+transfer_trimmed_fine   at most 0.5 % at tt, stretch                         not run         not run
+trim_step               at most 0.3 % at tt                                  not run         not run
+trim_range_low          at most -10 % at tt                                  not run         not run
+trim_range_high         at least 10 % at tt                                  not run         not run
+gain                    at most 2 %                                          not run         not run
+y_current               at most 5 %                                          not run         not run
+bandwidth_gain          at least 20 MHz                                      not run         not run
+gain_step               at most 200 ns                                       not run         not run
+======================  ===================================================  ==============  ==============  =====
 
 **ff_cold** (1.9 V, -40 C), from the schematic and extracted runs at ff_cold (`Runs`_)
 
-====================  ===========================  ==============  ==============  =====
-Row                   Limit                        Schematic       Extracted       Model
-====================  ===========================  ==============  ==============  =====
-function              at most 0                    0               0
-function_tt           at most 0 at tt              0               0
-transfer              at most 2 %                  0.559           0.559
-transfer_fine         at most 0.5 %, stretch       0.559 (missed)  0.559 (missed)
-bandwidth             at least 20 MHz              51.8            52.7            52.6
-offset                at least -10, at most 10 mV  not run         not run
-transfer_mismatch     at least -2, at most 2 %     not run         not run
-transfer_mismatch_50  at least -2, at most 2 %     not run         not run
-wakeup                at most 200 ns               54.1            61.7
-wakeup_rearm          at most 200 ns               46.5            57.8
-wakeup_low            at most 200 ns               98.1            77.2
-from_zero             at most 200 ns               83.8            62.2
-enable_z              at least -0.3 V              -0.181          -0.181
-enable_z_device       at most 1.95 V               1.92            1.91
-recovery              at most 200 ns               64.8            99.2
-overrange             at most 200 ns               30.8            30.8
-stability             at most 1 dB                 0               0
-startup               at most 10 mV                2.95            2.95
-powerdown             at most 3 uA at ff_hot       0.000293        0.000293
-active                at most 0.6 mA at tt         0.38            0.38
-supply_rejection      at most -30 dB               -39.7           -40.2
-xres                  at most 20 ohm, stretch      337 (missed)    337 (missed)
-aid_off               at most -150 mV at ss_hot    not run         not run
-noref                 at least -10, at most 10 mV  -0.00165        -0.00035
-noref_hold            at most 200 ns               67.3            66.6
-model_bandwidth       at most 10 % at tt           model only      model only      0.137
-model_rx              at most 200 ohm at tt        model only      model only      23.1
-gain                  at most 2 %                  not run         not run
-y_current             at most 5 %                  not run         not run
-bandwidth_gain        at least 20 MHz              not run         not run
-gain_step             at most 200 ns               not run         not run
-====================  ===========================  ==============  ==============  =====
+======================  ===================================================  ==============  ==============  =====
+Row                     Limit                                                Schematic       Extracted       Model
+======================  ===================================================  ==============  ==============  =====
+function                at most 0                                            0               0
+function_tt             at most 0 at tt                                      0               0
+transfer                at most 2 %                                          0.559           0.559
+transfer_fine           at most 0.5 %, stretch                               0.559 (missed)  0.559 (missed)
+bandwidth               at least 20 MHz                                      51.8            52.7            52.6
+offset                  at least -10, at most 10 mV                          not run         not run
+transfer_mismatch       at least -2, at most 2 %                             not run         not run
+transfer_mismatch_50    at least -2, at most 2 %                             not run         not run
+wakeup                  at most 200 ns                                       54.1            61.7
+wakeup_rearm            at most 200 ns                                       46.5            57.8
+wakeup_low              at most 200 ns                                       98.1            77.2
+from_zero               at most 200 ns                                       83.8            62.2
+enable_z                at least -0.3 V                                      -0.181          -0.181
+enable_z_device         at most 1.95 V                                       1.92            1.91
+recovery                at most 200 ns                                       64.8            99.2
+overrange               at most 200 ns                                       30.8            30.8
+stability               at most 1 dB                                         0               0
+startup                 at most 10 mV                                        2.95            2.95
+powerdown               at most 3 uA at ff_hot                               0.000293        0.000293
+active                  at most 0.6 mA at tt                                 0.38            0.38
+supply_rejection        at most -30 dB                                       -39.7           -40.2
+xres                    at most 20 ohm, stretch                              337 (missed)    337 (missed)
+aid_off                 at most -150 mV at ss_hot                            not run         not run
+noref                   at least -10, at most 10 mV                          -0.00165        -0.00035
+noref_hold              at most 200 ns                                       67.3            66.6
+model_bandwidth         at most 10 % at tt                                   model only      model only      0.137
+model_rx                at most 200 ohm at tt                                model only      model only      23.1
+transfer_trimmed        at most 2 % at tt, ss_cold, ss_hot, ff_hot, ff_cold  not run         not run
+transfer_trimmed_gain2  at most 2 % at tt                                    not run         not run
+transfer_trimmed_fine   at most 0.5 % at tt, stretch                         not run         not run
+trim_step               at most 0.3 % at tt                                  not run         not run
+trim_range_low          at most -10 % at tt                                  not run         not run
+trim_range_high         at least 10 % at tt                                  not run         not run
+gain                    at most 2 %                                          not run         not run
+y_current               at most 5 %                                          not run         not run
+bandwidth_gain          at least 20 MHz                                      not run         not run
+gain_step               at most 200 ns                                       not run         not run
+======================  ===================================================  ==============  ==============  =====
 
-offset, transfer_mismatch and transfer_mismatch_50 are not run here, because they are 50-sample mismatch rows, whose figures at every corner are kept in *Corner crossings and mismatch*, section Mismatch (``make mismatch``). aid_off is not run here, because it is a 50-sample mismatch row at ss_hot, which ``signoff run`` judges. gain, y_current, bandwidth_gain and gain_step are not run here, because they are judged at every gain code by ``signoff run``, and this datasheet shows the default gain code. The model column comes from ``build/model-corners/model.txt`` (``make model-corners``).
+offset, transfer_mismatch and transfer_mismatch_50 are not run here, because they are 50-sample mismatch rows, whose figures at every corner are kept in *Corner crossings and mismatch*, section Mismatch (``make mismatch``). aid_off is not run here, because it is a 50-sample mismatch row at ss_hot, which ``signoff run`` judges. transfer_trimmed, transfer_trimmed_gain2, transfer_trimmed_fine, trim_step, trim_range_low and trim_range_high are not run here, because they are 50-sample mismatch rows of the trim, which ``signoff run`` judges. gain, y_current, bandwidth_gain and gain_step are not run here, because they are judged at every gain code by ``signoff run``, and this datasheet shows the default gain code. The model column comes from ``build/model-corners/model.txt`` (``make model-corners``).
 
 .. end generated: electrical
 
